@@ -11,7 +11,7 @@ vsource emf 0 dc 0
 xsource emf port pad 0 source_network
 vprobe_in pad in 0
 iinject_in 0 pad dc 0 ac 0
-xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp vcm1 vbm vdd 0 lnta_core
+xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vbp vcn vcp vcm1 vbm vdd 0 lnta_core
 xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
 xcmfb sense_p sense_n vcm vtail vdd 0 lnta_cmfb
 vprobe_p outp sense_p 0

@@ -1,6 +1,6 @@
 * Goosteer LNTA top level
 .subckt lnta in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vdd vss
-xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp vcm1 vbm vdd vss lnta_core
+xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vbp vcn vcp vcm1 vbm vdd vss lnta_core
 xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd vss lnta_bias
 xcmfb outp outn vcm vtail vdd vss lnta_cmfb
 

@@ -1,5 +1,5 @@
 * LNTA core: input coupling, matching stage and both banks
-.subckt lnta_core in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp vcm1 vbm vdd vss
+.subckt lnta_core in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vgpn vcn vcp vcm1 vbm vdd vss
 
 * input coupling
 xcin x in cap_cmim w=115.5u l=115.5u ; 20 pF, bottom plate at the pad
@@ -8,8 +8,8 @@ xrpd in vss vss rppd w=0.5u l=19.4u ; 10 kohm holds the pad at 0 V
 xmatch x y vbm vcm1 vdd vss lnta_match
 
 * Ap senses x, An senses y
-xap x outp t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp vdd vss lnta_bank units=5
-xan y outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp vdd vss lnta_bank units=1
+xap x outp t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vcn vcp vdd vss lnta_bank units=5
+xan y outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpn vcn vcp vdd vss lnta_bank units=1
 
 * Ceq gives outp part of the y lag. Enough for all of it costs outp about
 * 1.5 dB of amplitude and spoils the noise cancellation, so 1.63 pF splits

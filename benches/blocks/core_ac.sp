@@ -59,7 +59,7 @@ lbond port bw 1n
 rbond bw in 0.57
 cpad in 0 150f
 
-xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp vcm1 vbm vddsig 0 lnta_core
+xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vbp vcn vcp vcm1 vbm vddsig 0 lnta_core
 
 * loads, 50 ohm rppd to a 20 pF AC ground
 xrlp outp lp 0 rppd w=4u l=0.5u

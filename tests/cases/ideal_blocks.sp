@@ -6,7 +6,7 @@
 .param rout=1m offset=0 settle_step=0 settle_tau=100n rsupply=1e12
 .param loop_gm=0 loop_pole=1e9 loop_code=-1 loop_gm_other=0
 
-.subckt lnta_core in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vcn vcp vcm1 vbm vdd vss
+.subckt lnta_core in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vgpn vcn vcp vcm1 vbm vdd vss
 rin in vss {code == rin_code ? rin_other : rin_ohm}
 rsupply vdd vss {rsupply} noisy=0
 
