@@ -4,9 +4,10 @@ CONFIG := signoff/goosteer.toml
 BENCH ?= tran
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 2
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: main sim test pytest signoff blocks clean
+.PHONY: main sim test pytest signoff blocks crossed clean
 
 # The main job: the whole circuit in the time domain at the typical corner
 main:
@@ -32,6 +33,10 @@ signoff:
 # Block benches at one corner, outside sign-off
 blocks:
 	@for deck in $(BLOCKS); do echo "== $$deck"; scripts/blocksim $$deck $(CORNER) || exit 1; done
+
+# Each block's shortest bench at the crossed corners, outside sign-off; writes build/crossed/table.md
+crossed:
+	$(PYTHON) scripts/crossed.py --jobs $(JOBS)
 
 clean:
 	rm -rf build spec

@@ -11,21 +11,33 @@ xloadp outp 0 output_load
 xloadn outn 0 output_load
 xpins t0 t1 t2 t3 t4 t5 t6 t7 0 code_pins
 
-* Gain of each code first, code 8 last, then the figures against code 8
+* Gain of each code first, code 8 last, then the figures against code 8.
+* keepopinfo leaves the AC's own operating point in plot op1, so the offset costs no second
+* DC solution. The pins are stepped with alter, because a reset would parse the circuit again.
 .control
+option keepopinfo
+let supply = @vsupply[dc]
 let gains = 0*vector(9)
 set worst_db = 0
 set worst_deg = 0
 set worst_offset = 0
+set solved = 0
 foreach k 1 2 3 4 5 6 7 8
-  alterparam code=$k
-  reset
-  op
-  let offset = 1000*max(abs(v(outp) - v(xdut.vcm)), abs(v(outn) - v(xdut.vcm)))
+  foreach pin 0 1 2 3 4 5 6 7
+    let level = supply*($k gt $pin)
+    alter v.xpins.vpin$pin dc = $&level
+  end
+  ac lin 1 1.8e9 1.8e9
+  let offset = -1
+  let offset = 1000*max(abs(op1.v(outp) - op1.v(xdut.vcm)), abs(op1.v(outn) - op1.v(xdut.vcm)))
+  strcmp missing $curplot "ac1"
+  if ($missing = 0) and (offset >= 0)
+    let solved = $solved + 1
+    set solved = "$&solved"
+  end
   if offset > $worst_offset
     set worst_offset = "$&offset"
   end
-  ac lin 1 1.8e9 1.8e9
   let gain = db(v(outp) - v(outn))
   set gain = "$&gain"
   let balance_db = abs(db(v(outp)) - db(v(outn)))
@@ -38,6 +50,7 @@ foreach k 1 2 3 4 5 6 7 8
   end
   setplot const
   let gains[$k] = $gain
+  destroy all
 end
 
 let step_error = 0
@@ -48,9 +61,13 @@ foreach k 1 2 3 4 5 6 7
   end
 end
 let range = gains[8] - gains[1]
-echo "step_error_db = $&step_error"
-echo "range_db = $&range"
-echo "imbalance_db = $worst_db"
-echo "imbalance_deg = $worst_deg"
-echo "offset_mv = $worst_offset"
+if $solved = 8
+  echo "step_error_db = $&step_error"
+  echo "range_db = $&range"
+  echo "imbalance_db = $worst_db"
+  echo "imbalance_deg = $worst_deg"
+  echo "offset_mv = $worst_offset"
+else
+  echo "codes: the AC analysis and its operating point ran at $solved of 8 codes, so no figure is given"
+end
 .endc

@@ -2,8 +2,9 @@
 
 * Source, bond wire and pad
 * The source resistor is held at 290 K, so NF is referred to the standard source temperature.
-* ngspice 45 takes a resistor's temp 27 degrees high in .noise, so temp=-10.15 gives 290 K at
-* every circuit temperature (tested at -40, 27 and 85 C). The wire's 0.57 ohm gives Q = 20 at 1.8 GHz.
+* In .noise ngspice 45 offsets a resistor's temp by TNOM, not by a fixed 27 degrees, so
+* temp=-10.15 gives 290 K at every circuit temperature only while TNOM stays at its default
+* of 27 C. A .options tnom=50 would put the source at 313 K. The wire's 0.57 ohm gives Q = 20 at 1.8 GHz.
 .subckt source_network emf port pad vss
 rsource emf port 50 temp=-10.15
 lbond port bond 1n
@@ -20,7 +21,9 @@ xground ground vss cap_cmim w=100u l=133.3u
 
 * Thermometer pins
 * Code k drives t0 to t(k-1) to vdd through 1 kohm. The level follows the global
-* parameter code, so alterparam code=K then reset steps the gain in one session.
+* parameter code, so alterparam code=K then reset steps the gain in one session. Stepping
+* the sources themselves (alter v.xpins.vpinN dc = ...) gives the same circuit without
+* parsing it again, which saves about a fifth of an AC bench's time.
 .subckt code_pins t0 t1 t2 t3 t4 t5 t6 t7 vss
 vpin0 d0 vss {vdd*(code>0)}
 vpin1 d1 vss {vdd*(code>1)}

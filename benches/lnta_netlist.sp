@@ -4,5 +4,6 @@
 .include $ROOT/circuits/lnta_bank.sp
 .include $ROOT/circuits/lnta_gm_cell.sp
 .include $ROOT/circuits/lnta_match.sp
+.include $ROOT/circuits/lnta_follower.sp
 .include $ROOT/circuits/lnta_bias.sp
 .include $ROOT/circuits/lnta_cmfb.sp

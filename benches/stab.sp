@@ -2,27 +2,32 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/lnta_netlist.sp
 
-* The blocks are wired as in lnta, with a 0 V probe and an AC current injection at each
-* place a loop is measured. Each place joins two one-ports, so with I injected into the
+* The blocks are wired as in lnta. The input loop is measured with a 0 V probe and an AC
+* current injected at the pad: the place joins two one-ports, so with I injected into the
 * node and i flowing into the probed side, T = i/(I - i), and 1 + T = I/(I - i).
+* Each output loop runs through its output and its bank's gate bias, and at code 0 also
+* through the trim cell inside lnta_cmfb, so no wire outside the block breaks it. It is
+* taken from the output impedance instead: with the gate bias held at AC ground by 1 F the
+* loop is killed, and T = Zkilled/Zclosed - 1.
 .param code=8
 vsupply vdd 0 {vdd}
 vsource emf 0 dc 0
 xsource emf port pad 0 source_network
 vprobe_in pad in 0
 iinject_in 0 pad dc 0 ac 0
-xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vbp vcn vcp vcm1 vbm vdd 0 lnta_core
-xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
-xcmfb sense_p sense_n vcm vtail vdd 0 lnta_cmfb
-vprobe_p outp sense_p 0
-vprobe_n outn sense_n 0
+xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vgpn vcn vcp vcm1 vbm vdd 0 lnta_core
+xbias vbn vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
+xcmfb outp outn vgpp vgpn vbn vcn vcp vcm vtail vdd 0 lnta_cmfb
 iinject_p 0 outp dc 0 ac 0
 iinject_n 0 outn dc 0 ac 0
+ckill_p vgpp vdd 1e-18
+ckill_n vgpn vdd 1e-18
 xloadp outp 0 output_load
 xloadn outn 0 output_load
 xpins t0 t1 t2 t3 t4 t5 t6 t7 0 code_pins
 xwire_vbn vbn 0 cparasitic c=10f
-xwire_vbp vbp 0 cparasitic c=10f
+xwire_vgpp vgpp 0 cparasitic c=10f
+xwire_vgpn vgpn 0 cparasitic c=10f
 xwire_vcn vcn 0 cparasitic c=10f
 xwire_vcp vcp 0 cparasitic c=10f
 xwire_vcm1 vcm1 0 cparasitic c=5f
@@ -31,26 +36,34 @@ xwire_vcm vcm 0 cparasitic c=5f
 xwire_vtail vtail 0 cparasitic c=5f
 
 .control
-* Output loops: phase margin where |T| falls through 1, taken between the two
-* nearest points. The count of points above 1 gives the crossing, since |T| falls monotonically.
+* Output loops, codes 0 to 8: phase margin at the last fall of |T| through 1, taken between
+* the two nearest points. The loop feeds back negatively when its phase at the lowest
+* frequency lies between -135 and 45 degrees: about 0 for a proportional loop and -90 for an
+* integrating one, which may sit a hair past -90 with its real part below zero.
 set worst_pm = 1000
-foreach k 1 2 3 4 5 6 7 8
+foreach k 0 1 2 3 4 5 6 7 8
   alterparam code=$k
   reset
   foreach side p n
     alter iinject_p acmag = 0
     alter iinject_n acmag = 0
     alter iinject_$side acmag = 1
-    ac dec 40 1e3 1e10
-    let loop = i(vprobe_$side)/(1 - i(vprobe_$side))
+    alter ckill_$side c = 1
+    ac dec 20 1e3 1e9
+    let killed = v(out$side)
+    set killed_plot = $curplot
+    alter ckill_$side c = 1e-18
+    ac dec 20 1e3 1e9
+    let loop = {$killed_plot}.killed/v(out$side) - 1
     let magnitude = mag(loop)
     let phase = cph(loop)*180/pi
-    let crossing = floor(mean(magnitude gt 1)*length(magnitude) + 0.5)
+    let index = vector(length(magnitude))
+    let crossing = vecmax((magnitude gt 1)*(index + 1))
     let margin = -1000
     if magnitude[0] le 1
       echo "stab: loop $side at code $k has |T| below 1 at the lowest frequency"
     else
-      if real(loop[0]) le 0
+      if (phase[0] le -135) or (phase[0] ge 45)
         echo "stab: loop $side at code $k feeds back positively at the lowest frequency"
       else
         if crossing ge length(magnitude)
@@ -63,6 +76,7 @@ foreach k 1 2 3 4 5 6 7 8
         end
       end
     end
+    echo "cmfb_pm_{$side}_code$k = $&margin"
     if margin < $worst_pm
       set worst_pm = "$&margin"
     end

@@ -3,7 +3,7 @@
 
 * gate coupling
 xccn sense gn cap_cmim w={sqrt(units*640p+275p)} l={sqrt(units*640p+275p)} ; about 10 times 8 cells of 11 fF per unit plus wire
-xccp sense gp cap_cmim w={sqrt(units*430p+275p)} l={sqrt(units*430p+275p)} ; about 10 times 8 cells of 7 fF per unit plus wire
+xccp sense gp cap_cmim w={sqrt(units*640p+275p)} l={sqrt(units*640p+275p)} ; about 10 times 8 cells of 11 fF per unit plus wire
 
 * gate bias
 xrbn vbn gn vss rppd w=0.5u l=59u ; 30 kohm, high-pass corner under 5 MHz

@@ -6,15 +6,15 @@ xcin x in cap_cmim w=115.5u l=115.5u ; 20 pF, bottom plate at the pad
 xrpd in vss vss rppd w=0.5u l=19.4u ; 10 kohm holds the pad at 0 V
 
 xmatch x y vbm vcm1 vdd vss lnta_match
+xfollow y yf vbn vdd vss lnta_follower
 
-* Ap senses x, An senses y
+* Ap senses x, An senses y through the follower
 xap x outp t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vcn vcp vdd vss lnta_bank units=5
-xan y outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpn vcn vcp vdd vss lnta_bank units=1
+xan yf outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpn vcn vcp vdd vss lnta_bank units=1
 
-* Ceq gives outp part of the y lag. Enough for all of it costs outp about
-* 1.5 dB of amplitude and spoils the noise cancellation, so 1.63 pF splits
-* the error between gain and phase balance.
-xceq outp vss cap_cmim w=33u l=33u
+* Ceq gives outp the lag of y and of the follower, less a few degrees kept
+* on the side that helps the noise cancellation
+xceq outp vss cap_cmim w=26u l=26u ; 1.0 pF
 
 * wire loads
 xwx x vss cparasitic c=30f

@@ -3,11 +3,11 @@
 
 * input pair
 xmn dn gn vss vss sg13_lv_nmos w={6u*units} l=0.13u ng={3*units} rfmode=1 ; 0.86 mS at 100 uA, carries most of the gm
-xmp dp gp vdd vdd sg13_lv_pmos w={4u*units} l=0.13u ng={2*units} rfmode=1 ; smaller than the NMOS, still 0.23 V of Vds at ss_cold
+xmp dp gp vdd vdd sg13_lv_pmos w={6u*units} l=0.13u ng={3*units} rfmode=1 ; as wide as the NMOS, for 0.25 V of Vdsat at ss_hot
 
 * cascodes
-xmnc out ncg dn vss sg13_lv_nmos w={4u*units} l=0.13u ng={2*units} ; even ng shares the output drain
-xmpc out pcg dp vdd sg13_lv_pmos w={6u*units} l=0.13u ng={2*units} ; wide to keep vcp above vss at ss_cold
+xmnc out ncg dn vss sg13_lv_nmos w={10u*units} l=0.13u ng={4*units} ; wide for a low Vdsat, even ng shares the output drain
+xmpc out pcg dp vdd sg13_lv_pmos w={20u*units} l=0.13u ng={4*units} ; wide for a low Vdsat, the PMOS half of the stack is the short one
 
 * enable inverter
 xmeinvn enb en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ; minimum, the pins are static
@@ -26,8 +26,8 @@ xmpoff pcg en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; minimum, only holds the
 * The pass gates are kohms, so each cascode gate gets its own bypass cap
 * (about 10 times its gate capacitance). Without it the gates follow the
 * output at RF and the cell loses gm and output resistance above 1 GHz.
-xdcn ncg vss cap_cmim w={sqrt(units*60p)} l={sqrt(units*60p)}
-xdcp pcg vdd cap_cmim w={sqrt(units*60p)} l={sqrt(units*60p)}
+xdcn ncg vss cap_cmim w={sqrt(units*100p)} l={sqrt(units*100p)}
+xdcp pcg vdd cap_cmim w={sqrt(units*200p)} l={sqrt(units*200p)}
 
 * wire loads
 xwdn dn vss cparasitic c=2f

@@ -11,6 +11,7 @@ LOAD_OHM = 49.9
 GROUND_F = 20e-12
 T0 = 290.0
 T_BENCH = 300.15
+BOLTZMANN = 1.380649e-23
 
 
 def band_points():
@@ -44,12 +45,18 @@ def outputs(freq, rin, gain, scale, ratio=1.0, tau=0.0):
     return gain * scale * transfer, -gain * scale * ratio * transfer / (1 + 2j * math.pi * freq * tau)
 
 
-def noise_figure_db(freq, rin):
+def noise_figure_db(freq, rin, kelvin=T_BENCH):
     """The stand-in's only noisy parts are the source, the bond wire and rin, both at the bench temperature."""
     w = 2 * math.pi * freq
     source_branch = abs(SOURCE_OHM + BOND_OHM + 1j * w * BOND_H) ** 2
-    factor = 1 + T_BENCH * BOND_OHM / (T0 * SOURCE_OHM) + T_BENCH * source_branch / (T0 * rin * SOURCE_OHM)
+    factor = 1 + kelvin * BOND_OHM / (T0 * SOURCE_OHM) + kelvin * source_branch / (T0 * rin * SOURCE_OHM)
     return 10 * math.log10(factor)
+
+
+def source_noise(freq, rin, gain):
+    """Output noise power density (V^2/Hz) of the source resistor at 290 K: its noise EMF times the transfer from the EMF."""
+    vp, vn = outputs(freq, rin, gain, 1)
+    return 4 * BOLTZMANN * T0 * SOURCE_OHM * abs((vp - vn) / 2) ** 2
 
 
 def loop_gain(freq, gm, pole, rout):

@@ -1,11 +1,12 @@
 """The benches' own measurements, run on ideal stand-ins whose answers are known."""
 
+import cmath
 import math
 
 import pytest
 
 import known
-from benchrun import BenchFailed, run
+from benchrun import ROOT, BenchFailed, figures, run
 
 
 def db(value):
@@ -44,10 +45,36 @@ def test_codes_steps_and_balance(step_code, balance_code, phase_code):
     assert found["offset_mv"] == pytest.approx(12, abs=0.1)
 
 
+@pytest.mark.parametrize("offset, offset_code, offset_other, worst", [(0.012, 3, -0.02, 20), (-0.025, 5, 0.004, 25)])
+def test_codes_offset_is_the_worst_code(offset, offset_code, offset_other, worst):
+    params = {"offset": offset, "offset_code": offset_code, "offset_other": offset_other}
+    found = run("codes", f"codes_offset_{offset_code}", params)
+    assert found["offset_mv"] == pytest.approx(worst, abs=0.1)
+
+
+def test_codes_gives_no_figure_without_the_operating_point():
+    with pytest.raises(BenchFailed):
+        run("codes", "codes_no_op", {}, replace={"option keepopinfo": "* keepopinfo left out"})
+    log = (ROOT / "build" / "blocks" / "codes_no_op_tt" / "run.log").read_text()
+    assert not {"offset_mv", "step_error_db"} & set(figures(log))
+    assert "ran at 0 of 8 codes" in log
+
+
 def test_noise_figure_excludes_the_loads():
     found = run("noise", "noise_known", {"rout": 100})
     assert found["nf_db"] == pytest.approx(known.noise_figure_db(1.8e9, 50), abs=0.02)
     assert found["loads_noise_pct"] > 10
+
+
+@pytest.mark.parametrize("corner, celsius", [("ss_cold", -40), ("tt", 27), ("ff_hot", 85)])
+def test_noise_source_stays_at_290_kelvin(corner, celsius):
+    # The circuit's own resistors follow the corner's temperature, the source must not.
+    printed = 'echo "nf_db = $&nf"'
+    extra = printed + '\nlet source_v2 = {onoise_r.xsource.rsource}^2\necho "source_v2 = $&source_v2"'
+    found = run("noise", f"noise_source_{corner}", {"rout": 100}, replace={printed: extra}, corner=corner)
+    kelvin = celsius + 273.15
+    assert found["nf_db"] == pytest.approx(known.noise_figure_db(1.8e9, 50, kelvin), abs=0.01)
+    assert found["source_v2"] == pytest.approx(known.source_noise(1.8e9, 50, 2), rel=0.005)
 
 
 def test_noise_fails_without_the_load_summary():
@@ -66,10 +93,10 @@ def test_tran_gain_power_and_settling():
         assert found[f"settle_us_{step}"] == pytest.approx(0.2 * math.log(swing / 0.03), abs=0.01)
 
 
-@pytest.mark.parametrize("worst_code", [1, 8])
+@pytest.mark.parametrize("worst_code", [0, 1, 8])
 def test_stab_phase_margin_and_input_margin(worst_code):
     params = {"rout": 1e6, "loop_gm": 1e-4, "loop_pole": 0.8e6, "loop_code": worst_code, "loop_gm_other": 3e-4,
-              "rin_code": 9 - worst_code, "rin_other": -60}
+              "rin_code": 8 - worst_code, "rin_other": -60}
     found = run("stab", f"stab_{worst_code}", params)
 
     margin = min(known.phase_margin(gm, 0.8e6, 1e6) for gm in (1e-4, 3e-4))
@@ -80,6 +107,22 @@ def test_stab_phase_margin_and_input_margin(worst_code):
 
 def test_stab_flags_a_loop_that_never_reaches_unity():
     found = run("stab", "stab_weak", {"rout": 1e6, "loop_gm": 1e-8, "loop_pole": 0.8e6})
+    assert found["cmfb_pm_deg"] < 0
+
+
+def test_stab_takes_an_integrating_loop_just_past_minus_90_degrees():
+    # With no output conductance the node integrates, and the pole adds a little lag, so the
+    # loop reads about -90.07 degrees at 1 kHz and its real part is just below zero.
+    params = {"rout": 1e12, "loop_gm": 1e-4, "loop_pole": 0.8e6}
+    lowest = known.loop_gain(1e3, 1e-4, 0.8e6, 1e12)
+    assert -90.2 < math.degrees(cmath.phase(lowest)) < -90 and lowest.real < 0
+    found = run("stab", "stab_integrating", params)
+    assert found["cmfb_pm_deg"] == pytest.approx(known.phase_margin(1e-4, 0.8e6, 1e12), abs=0.5)
+    assert found["cmfb_pm_p_code0"] == pytest.approx(found["cmfb_pm_n_code8"], abs=0.01)
+
+
+def test_stab_flags_positive_feedback():
+    found = run("stab", "stab_positive", {"rout": 1e6, "loop_gm": -1e-4, "loop_pole": 0.8e6})
     assert found["cmfb_pm_deg"] < 0
 
 

@@ -5,7 +5,7 @@
 
 * The DC value serves the reference operating point, the ramp the transient.
 vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd} 120u {vdd})
-xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
+xbias vbn vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
 
 * Bleed on the core NMOS gate. Without it the core leaves the zero state on its
 * own in simulation and the start-up is never exercised, so it stands in for
@@ -18,7 +18,7 @@ xr bias gate 0 rppd w=0.5u l=57.7u b=0
 xc gate 0 cap_cmim w=36u l=36u
 .ends
 
-* unit gate nets, 2 banks x 8 cells each
+* NMOS gate nets of both banks, 2 x 8 cells
 xgn1 vbn gatenet
 xgn2 vbn gatenet
 xgn3 vbn gatenet
@@ -35,24 +35,10 @@ xgn13 vbn gatenet
 xgn14 vbn gatenet
 xgn15 vbn gatenet
 xgn16 vbn gatenet
-xgp1 vbp gatenet
-xgp2 vbp gatenet
-xgp3 vbp gatenet
-xgp4 vbp gatenet
-xgp5 vbp gatenet
-xgp6 vbp gatenet
-xgp7 vbp gatenet
-xgp8 vbp gatenet
-xgp9 vbp gatenet
-xgp10 vbp gatenet
-xgp11 vbp gatenet
-xgp12 vbp gatenet
-xgp13 vbp gatenet
-xgp14 vbp gatenet
-xgp15 vbp gatenet
-xgp16 vbp gatenet
 
-* cascode gates (16 x 30 fF), Mn1 cascode, loop inputs, tail mirrors
+* follower sink and trim NMOS gates on vbn, cascode gates (16 x 30 fF),
+* Mn1 cascode, loop inputs, tail mirrors
+cvbn vbn 0 250f
 cvcn vcn 0 480f
 cvcp vcp 0 480f
 cvcm1 vcm1 0 100f
@@ -73,12 +59,12 @@ end
 let iref_op_ua = 1e6 * @n.xbias.xmcn2.nsg13_lv_nmos[ids]
 let vbn_op = v(vbn)
 let vbm_op = v(vbm)
-let vbp_op = v(vbp)
+let vcm1_op = v(vcm1)
 * the core current is read as the drop on its resistor during the ramp
 let rcore_ohm = v(xbias.core_source) / @n.xbias.xmcn2.nsg13_lv_nmos[ids]
 print iref_op_ua
 
-save vdd xbias.core_source vbn vbp vbm vcn vcp vcm1 vcm vtail xbias.sense vsupply#branch @n.xbias.xmskick.nsg13_lv_nmos[ids] @n.xbias.xmsup.nsg13_lv_pmos[ids]
+save vdd xbias.core_source vbn vbm vcn vcp vcm1 vcm vtail xbias.sense vsupply#branch @n.xbias.xmskick.nsg13_lv_nmos[ids] @n.xbias.xmsup.nsg13_lv_pmos[ids]
 tran 20n 120u 0 20n uic
 let iref_ua = 1e6 * v(xbias.core_source) / op1.rcore_ohm
 let npoints = length(time)
@@ -123,14 +109,14 @@ end
 
 * levels at the end against the operating point, and the start-up sense node
 let vbn_error_mv = 1e3 * (v(vbn)[npoints - 1] - op1.vbn_op)
-let vbp_error_mv = 1e3 * (v(vbp)[npoints - 1] - op1.vbp_op)
 let vbm_error_mv = 1e3 * (v(vbm)[npoints - 1] - op1.vbm_op)
+let vcm1_error_mv = 1e3 * (v(vcm1)[npoints - 1] - op1.vcm1_op)
 let sense_final_mv = 1e3 * v(xbias.sense)[npoints - 1]
 let kick = @n.xbias.xmskick.nsg13_lv_nmos[ids]
 let pullup = @n.xbias.xmsup.nsg13_lv_pmos[ids]
 let istartup_final_na = 1e9 * (abs(kick[npoints - 1]) + abs(pullup[npoints - 1]))
 let ikick_peak_ua = 1e6 * vecmax(abs(kick))
 let isupply_final_ma = -1e3 * vsupply#branch[npoints - 1]
-print vbn_error_mv vbp_error_mv vbm_error_mv sense_final_mv istartup_final_na ikick_peak_ua isupply_final_ma
+print vbn_error_mv vbm_error_mv vcm1_error_mv sense_final_mv istartup_final_na ikick_peak_ua isupply_final_ma
 .endc
 .end

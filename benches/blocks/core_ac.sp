@@ -1,10 +1,11 @@
 * lnta_core AC, codes 0 to 8: gain, S11, step error, balance, NF and supply current
 .include $ROOT/circuits/lnta_gm_cell.sp
 .include $ROOT/circuits/lnta_match.sp
+.include $ROOT/circuits/lnta_follower.sp
 .include $ROOT/circuits/lnta_bank.sp
 .include $ROOT/circuits/lnta_core.sp
 
-.param code=8 iunit=100u imatch=1.5m
+.param code=8 iunit=100u imatch=2m
 
 * supplies
 vdd vdd 0 {vdd}
