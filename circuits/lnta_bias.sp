@@ -1,22 +1,12 @@
 * Constant-gm bias with start-up, unit and matching-stage replicas
-.subckt lnta_bias vbn vcn vcp vcm1 vbm vcm vtail vdd vss
+.subckt lnta_bias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd vss
 
 * constant-gm core, 66.7 uA a branch
-* Both NMOS drains sit on cascodes with one gate, so they are equal and no
-* longer follow VDD through vpg. At 0.13 um the DIBL of xmcn2 otherwise moves gm R by
-* about 16 % over the supply range.
 xmcp1 vng vpg vdd vdd sg13_lv_pmos w=8u l=1u ng=4      ; long L for mirror accuracy at 1.08 V headroom
 xmcp2 vpg vpg vdd vdd sg13_lv_pmos w=8u l=1u ng=4      ; matched to xmcp1
-xmcc1 vng vcc core_drain1 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; as xmcn1, so both cascodes drop the same Vgs
-xmcc2 vpg vcc core_drain2 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; matched to xmcc1
-xmcn1 core_drain1 vng vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; two unit NMOS fingers at the unit current density
-xmcn2 core_drain2 vng core_source vss sg13_lv_nmos w=32u l=0.13u ng=16 ; eight times xmcn1, for a larger drop on xrcore against mismatch
+xmcn1 vng vng vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; two unit NMOS fingers at the unit current density
+xmcn2 vpg vng core_source vss sg13_lv_nmos w=32u l=0.13u ng=16 ; eight times xmcn1, for a larger drop on xrcore against mismatch
 xrcore core_source vss vss rppd w=2u l=12.3u b=0       ; sets gm of xmcn1, tuned for the unit current at tt
-
-* core cascode gate, 16.7 uA
-xmccp vcc vpg vdd vdd sg13_lv_pmos w=2u l=1u ng=1      ; a quarter of a core branch
-xmccd vcc vcc vcc_foot vss sg13_lv_nmos w=1u l=0.13u ng=1 ; the cascodes' current density
-xrcc vcc_foot vss vss rppd w=0.5u l=32u b=0            ; about 0.25 V on both core drains
 
 * start-up
 * The sense pull-up is gated by vcm1, which stays low while the core is dead
@@ -42,16 +32,24 @@ xmbp vbn vpg vdd vdd sg13_lv_pmos w=12u l=1u ng=6       ; 1.5 core branches
 xmbc vbn vcn unit_drain vss sg13_lv_nmos w=10u l=0.13u ng=4    ; unit NMOS cascode
 xmbn unit_drain vbn vss vss sg13_lv_nmos w=6u l=0.13u ng=3     ; unit input NMOS, diode through its cascode
 
+* replica for vbp, the banks' PMOS gate bias
+* A third of the unit with both cascodes, diode-connected through the PMOS cascode,
+* so its input PMOS sits near the cells' drain voltage and not at its own Vgs.
+xmsn stack_ndrain vbn vss vss sg13_lv_nmos w=2u l=0.13u ng=1     ; a third of the unit input NMOS
+xmsnc vbp vcn stack_ndrain vss sg13_lv_nmos w=3.3u l=0.13u ng=1  ; a third of the unit NMOS cascode
+xmspc vbp vcp stack_pdrain vdd sg13_lv_pmos w=6.6u l=0.13u ng=2  ; a third of the unit PMOS cascode
+xmsp stack_pdrain vbp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; a third of the unit input PMOS
+
 * NMOS cascode gate, 25 uA
 * The foot level is I R of the core's own current and rppd, which follows the
 * overdrive of the unit devices. The long diode beside it clamps the foot when fast or hot.
 xmcnp vcn vpg vdd vdd sg13_lv_pmos w=3u l=1u ng=2       ; 0.375 of a core branch, a quarter unit
 xmcnd vcn vcn vcn_foot vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; one finger of the unit cascode at the unit density
-xrcn vcn_foot vss vss rppd w=0.5u l=20u b=0                ; input NMOS drain level
+xrcn vcn_foot vss vss rppd w=0.5u l=26u b=0                ; input NMOS drain level
 xmcnl vcn_foot vcn_foot vss vss sg13_lv_nmos w=2u l=1u ng=1       ; clamp
 
 * PMOS cascode gate, 25 uA
-xrcp vdd vcp_head vss rppd w=0.5u l=20u b=0                ; input PMOS drain level
+xrcp vdd vcp_head vss rppd w=0.5u l=30u b=0                ; input PMOS drain level
 xmcpl vcp_head vcp_head vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4   ; clamp
 xmcpd vcp vcp vcp_head vdd sg13_lv_pmos w=5u l=0.13u ng=1    ; one finger of the unit PMOS cascode at the unit density
 xmcps vcp vn_long vss vss sg13_lv_nmos w=3u l=1u ng=2       ; 0.75 master branch, a quarter unit
@@ -93,6 +91,7 @@ xrvb vcm vss vss rppd w=0.5u l=74u b=0               ; 38.4 kohm
 
 * decoupling
 xcbn vbn vss cap_cmim w=36u l=36u                   ; 1.9 pF against kicks from the bank gate nets
+xcbp vdd vbp cap_cmim w=50u l=50u                   ; 3.8 pF, to vdd like the PMOS sources, against kicks from the bank gate nets
 xccn vcn vss cap_cmim w=50u l=50u                   ; 3.8 pF, eight times the cascode gates it feeds
 xccp vdd vcp cap_cmim w=50u l=50u                   ; 3.8 pF, eight times the cascode gates it feeds
 xccm1 vcm1 vss cap_cmim w=36u l=36u                 ; 1.9 pF, holds the Mn1 cascode gate at RF
@@ -101,6 +100,7 @@ xcvcm vcm vss cap_cmim w=36u l=36u                  ; 1.9 pF, filters the divide
 
 * wire loads
 xwbn vbn vss cparasitic c=20f
+xwbp vbp vss cparasitic c=20f
 xwcn vcn vss cparasitic c=20f
 xwcp vcp vss cparasitic c=20f
 xwcm1 vcm1 vss cparasitic c=20f
@@ -109,7 +109,6 @@ xwcm vcm vss cparasitic c=20f
 xwtail vtail vss cparasitic c=20f
 xwng vng vss cparasitic c=3f
 xwpg vpg vss cparasitic c=5f
-xwcc vcc vss cparasitic c=3f
 xwyr yr vss cparasitic c=3f
 xwycopy ycopy vss cparasitic c=3f
 xwycopyd ycopy_drain vss cparasitic c=1f

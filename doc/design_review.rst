@@ -3,8 +3,9 @@ Design review
 
 Before design work the plan was checked against the requirements alone, by hand calculation from
 the kit's model parameters and with no circuit simulation. A second reading of the plan added
-cases 12 and 13. Every fix below is in the
-architecture, and no limit of the specification was eased. The last column names the bench and
+cases 12 and 13. Cases 14 to 24 come from measurements of the first cut and a review of the
+revised plan. Every fix below is in the architecture, except where a row says it is open, and no
+limit of the specification was eased. The last column names the bench and
 figure, or the run, that shows each fix. Figures named here are judged by ``signoff run
 signoff/goosteer.toml`` at every corner unless the row says otherwise. The first-cut figures in
 cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at tt.
@@ -120,6 +121,87 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
        wire) and NF of 4.2 dB at tt. Capacitance at x and y has to be budgeted together (near
        0.7 pF and 120 fF), which needs a smaller unit. Open, and listed in signoff/pending.
      - ``noise.nf_db``, ``band.s11_db`` and ``codes.imbalance_deg`` at every corner.
+
+   * - 14
+     - The matching stage has too little gain and too much lag at RF: abs(y/x) 3.39 with 46.5 deg
+       of lag at tt and 1.8 GHz, the stage's gm falls to 17.7 mS at ss_hot, S11 -6.89 dB and NF
+       5.13 dB at ss_hot.
+     - serious
+     - A source follower (circuits/lnta_follower.sp) takes the An bank off y, Rf is 365 ohm so
+       that abs(Av) times the follower's gain matches the five-unit ratio, and the stage runs
+       near 1.8 mA at tt. The lag left at y is 27 to 33 deg. Balance over temperature is still
+       open (see doc/failures.md).
+     - benches/blocks/bias_core.sp prints abs(y/x), the y lag, the follower's gain, balance,
+       gain and S11 at each corner; ``band``, ``noise`` and ``codes`` rows.
+   * - 15
+     - The output loops run out of authority: the Ap bank is 66 uA N-heavy without mismatch and
+       110 uA rms with it, mostly from the vbp replica, and the fixed trim does not grow with
+       the code.
+     - serious
+     - The vbp replica is a third of a unit with both cascodes, diode-connected through its PMOS
+       cascode. Loops that drive each bank's PMOS gate bias were built and measured at tt, but
+       the whole circuit then had no DC solution at ss_cold, so the first cut's trim loops
+       stand. Open.
+     - ``codes.offset_mv`` under the project's row ``output_offset`` (30 mV, every sample and
+       corner).
+   * - 16
+     - Devices leave saturation: the cell PMOS at -18 mV at ss_hot, Mn1 at 26 mV.
+     - serious
+     - Cell cascodes 10 and 20 um a unit, cell PMOS 6 um, vcm at 0.48 VDD, vcm1 from a copy of
+       y, Mn1 cascode 72 um.
+     - benches/blocks/headroom.sp prints the least margin of every signal-path device and its
+       name; bias_core.sp prints the unit's and the stage's margins.
+   * - 17
+     - The sign-off run took 97 CPU minutes on the schematic, 84% of the codes bench in two DC
+       solutions per code.
+     - serious
+     - codes takes the offset from the AC's own operating point (``option keepopinfo``) and
+       steps the pins with alter. Every operating point still falls back to gmin stepping, so
+       the budget is not met yet.
+     - The README records the CPU minutes of each bench of the whole run.
+   * - 18
+     - Code 0 has no stability figure, and the sign guard misread a loop at -90.05 deg.
+     - serious
+     - stab measures both loops at codes 0 to 8 from the output impedance with the loop killed,
+       and checks the sign on the phase at the lowest frequency.
+     - ``stab.cmfb_pm_deg``; tests/test_benches.py holds a loop at -90.07 deg that the old
+       guard failed.
+   * - 19
+     - The source's 290 K holds only while TNOM is 27 C.
+     - minor
+     - The fixture's comment names TNOM.
+     - tests/test_benches.py runs the noise bench at -40, 27 and 85 C and checks the source's
+       own noise against 4 k 290 K R.
+   * - 20
+     - The y target could not be met with Mp1 and the An devices on y.
+     - serious
+     - The follower takes the An load off y. Mp1 stays at 0.13 um, since 0.2 and 0.26 um raised
+       the y lag to 36 and 48 deg.
+     - bias_core.sp at every corner.
+   * - 21
+     - A stage gm of 25 mS sets abs(Av) to 5.91 against the unit ratio of 5.
+     - serious
+     - abs(Av) is now matched against five units times the follower's gain. It moves 1.5 to
+       2 dB between -40 and 85 C, because Mp1's output conductance caps it at ss_hot. Open.
+     - ``codes.imbalance_db`` at every corner.
+   * - 22
+     - Unit density, supply, the x budget and headroom do not close together.
+     - serious
+     - The unit stays at 6 um NMOS and now 6 um PMOS at 100 uA, since a denser An cell gave 60%
+       of the gm for half the capacitance. Every branch is counted in the supply.
+     - ``tran.power_mw`` at tt; headroom.sp.
+   * - 23
+     - A zero at 300 kHz cannot hold 60 deg over C_acgnd of 10 to 40 pF.
+     - serious
+     - Met by the gate-bias loops (73 deg at tt, 10 to 40 pF in benches/blocks/cmfb_loop.sp),
+       which are not in the circuit (case 15). The trim loops stand.
+     - ``stab.cmfb_pm_deg``.
+   * - 24
+     - At code 0 a bank loop has no plant and its integrator runs to a rail.
+     - serious
+     - The first cut's trim loops keep their plant at code 0 (the trim itself). The always-on
+       trim unit of the gate-bias loops goes with case 15.
+     - ``stab`` at code 0, ``tran.settle_us_3`` after the step 0 to 8.
 
 Cases the first review worked through and found to hold: power (6.7 mW typical), the matching
 loop's least abs(1 + T) with the bond wire and pad, the start-up time constants, gain at ss_hot,

@@ -4,18 +4,19 @@ Goosteer is a wideband (0.6 to 2.7 GHz) single-ended-to-differential variable-ga
 SG13G2, made to drive a current-mode passive mixer in a multi-band cellular receiver. A
 noise-cancelling shunt-feedback inverter matches the 50 ohm source and never changes. Gain steps
 by enabling cells of two transconductance banks together: the Ap bank senses the input node x
-and drives outp, the An bank senses the matching stage's output y and drives outn. Since both
-banks are built from one unit cell (five units an Ap cell, one an An cell), the Gmp/Gmn ratio
-that balances the outputs and cancels the matching stage's noise holds at every code, and so
-does S11.
+and drives outp, the An bank senses the matching stage's output y through a source follower and
+drives outn. Since both banks are built from one unit cell (five units an Ap cell, one an An
+cell), the Gmp/Gmn ratio that balances the outputs and cancels the matching stage's noise holds
+at every code, and so does S11. The follower keeps the An gates off y, whose lag would otherwise
+spoil the match and the noise cancellation.
 
 ```
- source 50 ohm -- 1 nH -- pad --||-- x -----------------------+--------> Ap bank, 8 cells x 5 units --+-- outp (Ceq)
- (DC-coupled)             |    Cin    |                      |               t0..t7                 |
-                         Rpd        +-+-----------+          |                                      +-- 50 ohm -- AC ground
-                                    | lnta_match  |          |
-                                +Rf-+ Mn1 + casc  +-- y -----+--------> An bank, 8 cells x 1 unit ---+-- outn
-                                |   | Mp1         |                          t0..t7                  +-- 50 ohm -- AC ground
+ source 50 ohm -- 1 nH -- pad --||-- x ---------------------------------> Ap bank, 8 cells x 5 units --+-- outp (Ceq)
+ (DC-coupled)             |    Cin    |                                        t0..t7                 |
+                         Rpd        +-+-----------+                                                 +-- 50 ohm -- AC ground
+                                    | lnta_match  |
+                                +Rf-+ Mn1 + casc  +-- y -- lnta_follower -- yf --> An bank, 8 cells x 1 unit --+-- outn
+                                |   | Mp1         |                                  t0..t7                    +-- 50 ohm -- AC ground
                                 +---+-------------+
  lnta_bias: constant-gm reference with start-up, unit and matching-stage replicas -> vbn vbp vcn vcp vcm1 vbm vcm vtail
  lnta_cmfb: one integrating DC loop per output with a two-sided trim <-> outp, outn
@@ -75,11 +76,11 @@ signoff/pending.
 
 | Path | Contents |
 |---|---|
-| circuits/ | One block a file: lnta (top), lnta_core, lnta_match, lnta_bank, lnta_gm_cell, lnta_bias, lnta_cmfb |
+| circuits/ | One block a file: lnta (top), lnta_core, lnta_match, lnta_follower, lnta_bank, lnta_gm_cell, lnta_bias, lnta_cmfb |
 | benches/ | The sign-off benches (band, codes, noise, tran, stab, startup) and fixture.sp (source, bond wire, pad, loads, code pins) |
-| benches/blocks/ | Block benches with ideal neighbours, run by scripts/blocksim |
+| benches/blocks/ | Block benches with ideal neighbours, run by scripts/blocksim; headroom.sp prints every signal-path device's margin over Vdsat |
 | signoff/ | goosteer.toml, the locked goosteer.limits.toml it includes, and pending |
-| tests/ | Known-answer tests of the benches' measurements, with the stand-in circuits in tests/cases/ |
+| tests/ | Known-answer tests of the benches' measurements, with the stand-in circuits in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | design_review.rst (the review table) and failures.md (design failures, cause and fix) |
 
 ## Bench run times

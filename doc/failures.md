@@ -1,10 +1,10 @@
 # Design failures
 
-Each note gives what failed, the cause and the fix. Every figure is from the schematic. Signal
-path figures come from benches/blocks/core_ac.sp and match_ac.sp, bias figures from bias_dc.sp
-and bias_startup.sp, and output-loop figures from cmfb_dc.sp, cmfb_stab.sp and cmfb_step.sp, at
-the corner named (tt where none is). Whole-circuit figures come from `signoff run
-signoff/goosteer.toml` at commit 13e3114.
+Each note gives what failed, the cause and the fix. Every figure is from the schematic. Notes of
+the first cut name benches/blocks/core_ac.sp, match_ac.sp, bias_dc.sp, bias_startup.sp and the
+first cut's loop benches, and whole-circuit figures of that cut come from `signoff run
+signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their bench and corner;
+"ideal bias" means a copy of core_ac.sp with its replica stand-ins and a fixed stage current.
 
 ## Signal path
 
@@ -21,9 +21,35 @@ signoff/goosteer.toml` at commit 13e3114.
   cascode was widened from 4 to 6 um.
 - **Ceq left outp 1.6 dB low.** Phase-balancing Ceq loads the Ap output. Mn1 was cut from 96 to
   64 um to lower abs(Av), and Ceq was set between phase and gain balance (1.63 pF).
-- **Noise cancellation spoiled by the y pole (open).** y lags x by 44 degrees because the An
+- **Noise cancellation spoiled by the y pole.** y lags x by 44 degrees because the An
   gates and wire put about 190 fF on y. With Ceq matching that lag, NF is 4.2 dB at tt and
-  4.9 dB at ss_hot in core_ac.sp. The fix is a smaller unit, so y carries about 120 fF.
+  4.9 dB at ss_hot in core_ac.sp. A smaller unit does not help, because a half-width An cell at
+  the same current gave only 60% of the gm for half the capacitance. A source follower now
+  drives the An bank, which takes 205 fF off y: with the ideal bias at ss_hot the y lag fell
+  from 49 to 29 degrees, S11 from -7.7 to -11.6 dB, and the matching devices' share of F from
+  0.61 to 0.19.
+- **The follower made the An path noisy and short of gain.** An NMOS follower with its sink at
+  the unit bias gains only 0.72 (body effect and the coupling divider), and its noise refers to
+  the input through that gain, so with Rf at 300 ohm it added 0.25 to F and left the outputs
+  2 dB apart. Rf went to 365 ohm, so abs(Av) times the follower's gain again matches the
+  five-unit ratio, and the follower runs at 2 mA with a 1 pF coupling cap. A PMOS follower in
+  its own well was tried and gained no more (0.64 to 0.72 at 2 mA), as its own lag and well
+  capacitance cost what the body effect had.
+- **Cell PMOS in triode at ss_hot.** The 4 um PMOS ran at a Vdsat of 0.30 V and the 6 um PMOS
+  cascode at 0.26 V, more than half of 1.08 V with both NMOS. The cascodes went to 10 and 20 um
+  a unit, the input PMOS to 6 um, and vcm to 0.48 VDD, which left 33 to 46 mV at ss_hot
+  (bias_core.sp) and cut the Ap bank's share of F from 0.49 to 0.39 (ideal bias, ss_hot).
+- **Output balance moves 2 dB over temperature (open).** abs(y/x) at 1.8 GHz is 4.3 at ss_hot
+  and 5.7 at ff_cold (bias_core.sp, stage current scaled by 0.7), which puts the outputs from
+  +0.3 to -1.5 dB apart. Mp1's output conductance caps abs(Av) at ss_hot (it stops rising with
+  current above about 1.6 mA), while cold corners have gm to spare. Three changes were tried:
+  the stage current from the constant-gm core (spread 2.2 dB), the same current scaled by 0.7
+  and 0.85 (1.9 to 2.0 dB), and Mp1 at l = 0.2 and 0.26 um to raise its resistance (y lag grew
+  from 30 to 36 to 48 degrees and abs(Av) fell, spread 1.8 dB). A fixed 1.6 mA (ideal bias)
+  gives 1.6 dB, almost all of it between -40 and 85 C.
+- **Shunt resistance at y did not pay.** An AC-coupled resistor from y cut the y lag from 29 to
+  19 degrees, but abs(Av) fell with it, and restoring it with more current cost S11 (-8.4 dB at
+  1.5 kohm, ss_hot) for 0.05 dB of NF.
 
 ## Bias
 
@@ -44,6 +70,15 @@ signoff/goosteer.toml` at commit 13e3114.
 - **Start-up bench offset of 0.5%.** It compared two different branch currents. Both readings now
   come from the resistor branch.
 - **ngspice read < and > in a control script as redirections.** The benches use lt and gt.
+- **Matching-stage gm read 8% high.** The op gm leaves out Mp1's coupling divider and the
+  cascode's share. bias_match.sp reads gm and ro from AC runs at 100 MHz, which agree with the
+  measured abs(y/x) within 0.02%.
+- **Constant-gm core moved 16% with supply.** xmcn2's drain follows VDD through vpg. A cascoded
+  core cut it to 6 to 8%, but the whole circuit then had no DC solution at ss_cold (gmin and
+  source stepping failed at most codes), so the core is plain again and the drift stays.
+- **vcm1 starved at 1.08 V.** A fixed stack left Mn1 26 mV over Vdsat at ss_hot. vcm1 now sits on
+  0.45 of a copy of y, and the Mn1 cascode went from 48 to 72 um so that vcm1 stays below VDD
+  at ss_cold.
 
 ## Output loops
 
@@ -64,10 +99,20 @@ signoff/goosteer.toml` at commit 13e3114.
 - **Level-shift sinks 10% off.** At l = 1 um the Vds difference to the diode mattered. Moved to
   l = 4 um.
 - **Supply ripple on the trim gate.** The integrating cap was referred to vdd. It now goes to vss.
-- **Trim range short under mismatch (open).** In the whole circuit at tt, 8 of 20 mismatch
-  samples leave an output more than 50 mV from vcm (up to 309 mV, codes.offset_mv), so the trim
-  saturates. The vbn replica is one unit, so its error moves every bank's NMOS current together.
-  A larger replica and a wider trim are the next step.
+- **Trim range short under mismatch.** In the whole circuit at tt, 8 of 20 mismatch samples of
+  the first cut left an output more than 50 mV from vcm (up to 309 mV, codes.offset_mv), so the
+  trim saturated. This note first blamed the one-unit vbn replica, which was wrong: a breakdown
+  by mismatch source gave 80 uA rms from the 8-unit vbp replica, 56 uA from the cells and only
+  10 uA from the vbn replica, and the replica's drains at vbp rather than at the outputs added
+  66 uA of systematic error. The vbp replica is now a third of a unit with both cascodes,
+  diode-connected through its PMOS cascode.
+- **Loops that drive the bank gate bias left no DC solution at ss_cold (open).** Each loop was
+  rebuilt as a weak-inversion integrator (0.3 uS, 1/32 mirrors) driving its bank's PMOS gate
+  bias, with an always-on trim unit. At tt it held 73 deg of margin over codes 0 to 8 and every
+  output within 9 mV in the seeds run, but the whole circuit then had no operating point at
+  ss_cold (direct Newton, gmin and source stepping all failed, with the loops closed only), and
+  a start-up at ss_cold took over 100 us because the integrators slew at about 1 mV/us. The
+  first cut's trim loops are back until the loop converges at every corner.
 
 ## Benches
 
@@ -76,3 +121,12 @@ signoff/goosteer.toml` at commit 13e3114.
   which gives 290 K at -40, 27 and 85 C, and test_noise_figure_excludes_the_loads holds it.
 - **Input loop measured nothing.** The stab bench set the input injection before the code loop,
   and reset clears alter. The injection is now set after each reset.
+- **Offset read zero.** codes printed offset_mv = 0 when reset followed `option keepopinfo`,
+  because reset drops the option. The pins are stepped with alter, and the offset is guarded so
+  that a missing operating point gives no figure.
+- **Every operating point falls back to gmin stepping.** Direct Newton does not converge on the
+  whole circuit at any corner, even with 1000 iterations. Node sets taken from the tt solution
+  made the codes bench ten times faster at tt but did nothing at the other corners, and a
+  transient operating point left the loops unsettled (offsets of 350 mV). `gminsteps=3` halved
+  the time with the same figures at four corners but lost the start-up bench's operating point,
+  so it is not used. The cause is still to be found.
