@@ -33,7 +33,8 @@ let rcore = v(xdut.xbias.core_source)/@n.xdut.xbias.xmcn2.nsg13_lv_nmos[ids]
 let iref_op = @n.xdut.xbias.xmcn2.nsg13_lv_nmos[ids]
 let vcm_op = v(xdut.vcm)
 save vdd outp outn xdut.vcm xdut.xbias.core_source
-tran 20n 120u 0 20n uic
+* A 10 ns step, since at 20 ns ngspice stopped at ss_cold 89 us into the ramp with timestep too small.
+tran 10n 120u 0 10n uic
 let iref = v(xdut.xbias.core_source)/op1.rcore
 let last = length(time) - 1
 let iref_ua = 1e6*iref[last]

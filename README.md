@@ -28,32 +28,37 @@ Code 0 turns both banks off while the matching stage, the bias and the loops sta
 ## Results
 
 All figures below are from the schematic (no layout is drawn yet), simulated by
-`signoff run signoff/goosteer.toml` (from `.ci/run` on a clean clone) on 2026-12-20 at commit
-13e3114, worst over the five corners and, for the codes rows, over 20 mismatch samples at each
-corner. The first cut works at
-the typical corner and misses seven rows elsewhere, which stand in signoff/pending.
+`signoff run signoff/goosteer.toml` on 2026-12-20 at commit 8572b6f, worst over the five corners
+and, for the codes rows, over 20 mismatch samples at each corner. The tt column of the codes rows
+is the worst of the 20 samples at tt. The extracted column waits for the drawn core.
 
-| Row | Limit | tt | Worst | Where | Status |
-|---|---|---|---|---|---|
-| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 11.29 | 8.59 | ss_hot | missed |
-| S11, codes 0 to 8 | at most -8 dB | -9.61 | -6.89 | ss_hot | missed |
-| Step error, 1.8 GHz | at most 1 dB | 1.31 | 1.44 | ff_cold, sample 16 | missed |
-| Gain range G(8) - G(1) | at least 17 dB | 16.75 | 16.63 | ff_cold, sample 16 | missed |
-| Output gain imbalance | at most 1 dB | 1.34 | 2.47 | ff_cold, sample 16 | missed |
-| Output phase imbalance | at most 10 deg | 8.18 | 10.24 | ss_cold, sample 12 | missed |
-| NF, code 8, 1.8 GHz | at most 4.5 dB | 4.19 | 5.13 | ss_hot | missed |
-| NF stretch, typical | at most 3.5 dB | 4.19 | | tt | missed (stretch) |
-| Transient gain, code 8, -30 dBm tone | at least 9 dB | 12.90 | 10.68 | ss_hot | met |
-| Supply power, code 8 | at most 14 mW | 9.75 | | tt | met |
-| Output loop phase margin, codes 1 to 8 | at least 45 deg | 67.2 | 59.5 | ff_cold | met |
-| Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | ff_cold | met |
-| Start-up after a 100 us ramp | at most 10 us | 0 | 0 | every corner | met |
-| IIP3, code 8 (model) | at least -10 dBm | | | | model not built |
-| Model against transistors | at most 0.5 dB | | | | model not built |
+| Row | Limit | tt | Worst (schematic) | Where | Extracted | Status |
+|---|---|---|---|---|---|---|
+| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 11.78 | 9.36 | ss_hot | not drawn | met |
+| S11, codes 0 to 8 | at most -8 dB | -12.61 | -9.44 | ss_hot | not drawn | met |
+| Step error, 1.8 GHz | at most 1 dB | 2.00 | 2.64 | ss_cold, sample 4 | not drawn | missed |
+| Gain range G(8) - G(1) | at least 17 dB | 16.1 | 15.42 | ss_cold, sample 4 | not drawn | missed |
+| Output gain imbalance | at most 1 dB | 2.59 | 3.73 | ff_cold, sample 17 | not drawn | missed |
+| Output phase imbalance | at most 10 deg | 10.8 | 15.07 | ss_hot, sample 9 | not drawn | missed |
+| NF, code 8, 1.8 GHz | at most 4.5 dB | 3.91 | 4.77 | ss_hot | not drawn | missed |
+| NF stretch, typical | at most 3.5 dB | 3.91 | | tt | not drawn | missed (stretch) |
+| Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.32 | 11.38 | ss_hot | not drawn | met |
+| Supply power, code 8 | at most 14 mW | 11.71 | | tt | | met |
+| Output loop phase margin, codes 0 to 8 | at least 45 deg | 64.7 | 57.7 | ff_cold | not drawn | met |
+| Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | ff_cold | not drawn | met |
+| Start-up after a 100 us ramp | at most 10 us | 0 | 0 | every corner | not drawn | met (see below) |
+| Output offset from vcm (project row) | at most 30 mV | 352 | 397.5 | ff_cold, sample 17 | not drawn | missed |
+| IIP3, code 8 (model) | at least -10 dBm | | | | | model not built |
+| Model against transistors | at most 0.5 dB | | | | | model not built |
 
-The tt column of the codes rows is the worst of the 20 samples at tt. The transient bench also
-prints the time both outputs take to settle within 30 mV after the code steps 8 to 1, 1 to 0 and
-0 to 8. In the same run these were at most 0.68, 0.16 and 2.28 us (ss_hot, ss_hot and ss_cold).
+The source follower and the matched Rf closed gain and S11 at every corner and brought NF at
+ss_hot from 5.13 to 4.77 dB. The codes rows are missed mostly through the output loops: the
+first cut's trim loops cannot hold the reworked cells under mismatch (67 of 100 samples more
+than 30 mV off vcm), and loops that drive each bank's PMOS gate bias, built and measured at tt,
+left the whole circuit without an operating point at ss_cold (doc/failures.md). In that run the
+start-up bench stopped at ss_cold with a timestep error 89 us into the ramp. Its maximum step
+went from 20 to 10 ns, and `scripts/blocksim benches/startup.sp` then printed ready_us = 0 at all
+five corners (run by hand after the sign-off run, not in it).
 
 ## Using it
 
@@ -85,15 +90,17 @@ signoff/pending.
 
 ## Bench run times
 
-CPU minutes of the whole run on the schematic (one ngspice thread a run), from the file times of
-each run folder. signoff runs the corners and samples side by side, so the spec check of that
-run took 11 minutes on 8 cores.
+Minutes of the whole run on the schematic at commit 8572b6f (one ngspice thread a run), from the
+file times of each run folder. signoff runs the corners and samples side by side, so the spec
+check of that run took 693 s on 8 cores. The whole run took 84 CPU minutes. Every operating
+point still falls back to gmin stepping, which is most of the codes bench's time, and the budget
+of 100 CPU minutes with the core extracted is not shown yet.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| band | 5 | 2.1 | 0.6 |
-| codes | 100 | 68.0 | 1.1 |
-| noise | 5 | 0.2 | 0.1 |
-| tran | 5 | 8.5 | 1.9 |
-| stab | 5 | 6.1 | 1.7 |
-| startup | 5 | 5.4 | 1.3 |
+| band | 5 | 2.4 | 0.6 |
+| codes | 100 | 44.4 | 0.7 |
+| noise | 5 | 0.5 | 0.1 |
+| tran | 5 | 15.0 | 3.2 |
+| stab | 5 | 13.6 | 3.1 |
+| startup | 5 | 8.3 | 1.8 (at a 20 ns step; the 10 ns step now in the bench costs more) |

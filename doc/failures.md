@@ -121,6 +121,8 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   which gives 290 K at -40, 27 and 85 C, and test_noise_figure_excludes_the_loads holds it.
 - **Input loop measured nothing.** The stab bench set the input injection before the code loop,
   and reset clears alter. The injection is now set after each reset.
+- **Start-up bench stopped at ss_cold.** With the reworked circuit, ngspice stopped 89 us into
+  the ramp with timestep too small at a 20 ns maximum step. A 10 ns step runs at every corner.
 - **Offset read zero.** codes printed offset_mv = 0 when reset followed `option keepopinfo`,
   because reset drops the option. The pins are stepped with alter, and the offset is guarded so
   that a missing operating point gives no figure.
