@@ -12,9 +12,8 @@ xrcore core_source vss vss rppd w=2u l=12.3u b=0       ; sets gm of xmcn1, tuned
 * The sense pull-up is gated by vcm1, which stays low while the core is dead
 * and comes near vdd once it runs, so the branch then draws little. It has no
 * memory, so a core that falls back at low supply is kicked again.
-* The pull-down senses the master diode, not vng. With the core cascodes off,
-* vng floats up with no current in the core, and a vng sense then stops the
-* kick in that dead state (seen at ss_cold).
+* The pull-down senses the master diode rather than vng, so the kick is only
+* released once the mirrors carry current.
 xmsup sense vcm1 vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; long and narrow to limit its current at ff_hot
 xmsdn sense vn_long vss vss sg13_lv_nmos w=1u l=0.13u ng=1   ; outweighs xmsup once the mirrors carry current
 xmskick vpg sense vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; short L for its high Vt, so it leaks least when off
