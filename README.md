@@ -94,7 +94,9 @@ Minutes of the whole run on the schematic at commit 8572b6f (one ngspice thread 
 file times of each run folder. signoff runs the corners and samples side by side, so the spec
 check of that run took 693 s on 8 cores. The whole run took 84 CPU minutes. Every operating
 point still falls back to gmin stepping, which is most of the codes bench's time, and the budget
-of 100 CPU minutes with the core extracted is not shown yet.
+of 100 CPU minutes with the core extracted is not shown yet. The clean-clone CI run
+(`bash .ci/run` with an empty HOME) of commit b164f83 took about 15 minutes of wall time on 8
+cores, its spec check 515 s.
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
