@@ -70,7 +70,8 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 | `make test` | Installs pytest, runs the benches' own tests on ideal stand-ins, then `signoff run` on each configuration in signoff/, and prints signoff/pending. CI (`.ci/run`) calls it. |
 
 While designing, `make sim BENCH=codes CORNER=ss_cold` runs one bench at one corner, and
-`make blocks CORNER=tt` runs the block benches in benches/blocks/ through scripts/blocksim.
+`make blocks CORNER=tt` runs the block benches in benches/blocks/ through scripts/blocksim. `make crossed` runs each block's shortest bench at the crossings of fast and slow
+transistors and passives outside sign-off and writes build/crossed/table.md.
 
 The project needs these tools of the machine image: `signoff` (the sign-off command), ngspice 45,
 the IHP SG13G2 kit under $PDK_ROOT, GNU make and Python 3.11. Only a last line of SIGNOFF PASS
