@@ -193,7 +193,7 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
    * - 23
      - A zero at 300 kHz cannot hold 60 deg over C_acgnd of 10 to 40 pF.
      - serious
-     - Met by the gate-bias loops (73 deg at tt, 10 to 40 pF in benches/blocks/cmfb_loop.sp),
+     - Met by the gate-bias loops (73 deg at tt, 10 to 40 pF in benches/blocks/cmfb_loop.sp at commit d38cbdd),
        which are not in the circuit (case 15). The trim loops stand.
      - ``stab.cmfb_pm_deg``.
    * - 24

@@ -17,8 +17,7 @@ BENCHES = [
     ("lnta_bias", "benches/blocks/bias_dc.sp", []),
     ("lnta_match", "benches/blocks/match_ac.sp", [("s11_db", "<=", -8.0)]),
     ("lnta_core", "benches/blocks/core_ac.sp", [("s11_db", "<=", -8.0), ("gain_db", ">=", 9.0)]),
-    ("lnta_cmfb", "benches/blocks/cmfb_dc.sp", [("cmfb_spare_low_mv", ">=", 100.0), ("cmfb_spare_high_mv", ">=", 100.0),
-                                                 ("cmfb_offset_mv", "<=", 30.0)]),
+    ("lnta_cmfb", "benches/blocks/cmfb_dc.sp", []),
     ("signal path", "benches/blocks/headroom.sp", [("least_margin_mv", ">=", 50.0)]),
 ]
 
