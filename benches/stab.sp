@@ -5,27 +5,30 @@
 * The blocks are wired as in lnta. The input loop is measured with a 0 V probe and an AC
 * current injected at the pad: the place joins two one-ports, so with I injected into the
 * node and i flowing into the probed side, T = i/(I - i), and 1 + T = I/(I - i).
-* Each output loop senses and drives the same wire, so no wire outside lnta_cmfb breaks it.
-* It is taken from the output impedance instead: with the trim's gate held at AC ground by
-* 1 F the loop is killed, and T = Zkilled/Zclosed - 1.
+* Each output loop runs through its output and its bank's gate bias, and at code 0 also
+* through the trim cell inside lnta_cmfb, so no wire outside the block breaks it. It is
+* taken from the output impedance instead: with the gate bias held at AC ground by 1 F the
+* loop is killed, and T = Zkilled/Zclosed - 1.
 .param code=8
 vsupply vdd 0 {vdd}
 vsource emf 0 dc 0
 xsource emf port pad 0 source_network
 vprobe_in pad in 0
 iinject_in 0 pad dc 0 ac 0
-xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vbp vbp vcn vcp vcm1 vbm vdd 0 lnta_core
+xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vgpn vcn vcp vcm1 vbm vdd 0 lnta_core
 xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
-xcmfb outp outn vcm vtail vdd 0 lnta_cmfb
+xcmfb outp outn vgpp vgpn vbp vbn vcn vcp vcm vtail vdd 0 lnta_cmfb
 iinject_p 0 outp dc 0 ac 0
 iinject_n 0 outn dc 0 ac 0
-ckill_p xcmfb.ctlp 0 1e-18
-ckill_n xcmfb.ctln 0 1e-18
+ckill_p vgpp vdd 1e-18
+ckill_n vgpn vdd 1e-18
 xloadp outp 0 output_load
 xloadn outn 0 output_load
 xpins t0 t1 t2 t3 t4 t5 t6 t7 0 code_pins
 xwire_vbn vbn 0 cparasitic c=10f
 xwire_vbp vbp 0 cparasitic c=10f
+xwire_vgpp vgpp 0 cparasitic c=10f
+xwire_vgpn vgpn 0 cparasitic c=10f
 xwire_vcn vcn 0 cparasitic c=10f
 xwire_vcp vcp 0 cparasitic c=10f
 xwire_vcm1 vcm1 0 cparasitic c=5f

@@ -3,7 +3,7 @@
 
 * input device and cascode
 xmn1 n1 x vss vss sg13_lv_nmos w=64u l=0.13u ng=32 rfmode=1 ; with Mp1 about 28 mS at 2.1 mA (AC, tt) for Rin near 50 ohm
-xmn1c y vcm1 n1 vss sg13_lv_nmos w=72u l=0.13u ng=36 ; hides Mn1's Cgd from y and raises its ro, wide so vcm1 stays below vdd when slow and cold
+xmn1c y vcm1 n1 vss sg13_lv_nmos w=48u l=0.13u ng=24 ; hides Mn1's Cgd from y and raises its ro, no wider because its drain adds lag at y
 
 * current source, gate coupled to x
 xmp1 y gp vdd vdd sg13_lv_pmos w=64u l=0.13u ng=32 rfmode=1 ; kept at 0.13 um, a longer Mp1 adds more lag at y than its conductance saves
@@ -11,7 +11,7 @@ xcp gp x cap_cmim w=32u l=32u ; 1.5 pF, about 15 times Mp1's gate
 xrbm vbm gp vss rppd w=0.5u l=59u ; 30 kohm
 
 * feedback
-xrf y x vss rppd w=4u l=5.3u ; 365 ohm, abs(Av) near 6 so that the follower leaves the An gates balanced against Ap
+xrf y x vss rppd w=4u l=5.8u ; 400 ohm, abs(Av) near 6 so that the follower leaves the An gates balanced against Ap
 
 * wire loads
 xwn1 n1 vss cparasitic c=5f

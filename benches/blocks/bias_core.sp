@@ -89,7 +89,7 @@ print servo_steps ichoke_p_na ichoke_n_na
 * stage and supply currents
 let istage_ma = 1e3 * @n.xcore.xmatch.xmn1.nsg13_lv_nmos[ids]
 let iunit_ua = 1e6 * @n.xcore.xan.xcell0.xmn.nsg13_lv_nmos[ids]
-let ifollower_ma = 1e3 * @n.xcore.xfollow.xms.nsg13_lv_nmos[ids]
+let ifollower_ma = 1e3 * @n.xcore.xfollow.xmf.nsg13_lv_nmos[ids]
 let icore_ma = -1e3 * i(vddcore)
 let ibias_ma = -1e3 * i(vddbias)
 print istage_ma iunit_ua ifollower_ma icore_ma ibias_ma

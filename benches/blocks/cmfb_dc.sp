@@ -1,92 +1,78 @@
-* lnta_cmfb operating point and trim range
+* lnta_cmfb operating point, supply current and the gate bias range against what the cells need
+.include $ROOT/circuits/lnta_gm_cell.sp
+.include $ROOT/circuits/lnta_bank.sp
+.include $ROOT/circuits/lnta_bias.sp
 .include $ROOT/circuits/lnta_cmfb.sp
+.include $ROOT/benches/fixture.sp
 .option method=gear reltol=1e-4
 
-* supplies and stand-ins for lnta_bias
-vdd vdd 0 {vdd}
-vcm vcm 0 {vdd/2}
-vmid mid 0 {vdd/2}
-itail vtail 0 10u
-xm_tail vtail vtail vdd vdd sg13_lv_pmos w=2u l=1u ng=1
+.param code=8
+vsupply vdd 0 {vdd}
+vloops vdd vdd_loops 0
+xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
+xcmfb outp outn vgpp vgpn vbp vbn vcn vcp vcm vtail vdd_loops 0 lnta_cmfb
+xpins t0 t1 t2 t3 t4 t5 t6 t7 0 code_pins
 
-xcmfb portp portn vcm vtail vdd 0 lnta_cmfb
+* Banks with their sense nodes on an ideal AC ground, standing in for lnta_match
+xap 0 outp t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vcn vcp vdd 0 lnta_bank units=5
+xan 0 outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpn vcn vcp vdd 0 lnta_bank units=1
+xloadp outp 0 output_load
+xloadn outn 0 output_load
+xwoutp outp 0 cparasitic c=30f
+xwoutn outn 0 cparasitic c=30f
 
-* loop probes: series 0 V source in the port wire, current injected at the node
-vprobep portp outp dc 0 ac 0
-iprobep 0 outp dc 0 ac 0
-vproben portn outn dc 0 ac 0
-iproben 0 outn dc 0 ac 0
-
-* Ap bank stand-in: current error, output resistance, device and wire capacitance
-ierrp 0 outp dc 0
-rbankp outp mid 20k
-cdevp outp 0 0.5p
-xcwirep outp 0 cparasitic c=30f
-xrloadp outp loadp 0 rppd w=5u l=0.85u b=0
-xcloadp loadp 0 cap_cmim w=115u l=115u
-
-* An bank stand-in
-ierrn 0 outn dc 0
-rbankn outn mid 20k
-cdevn outn 0 0.5p
-xcwiren outn 0 cparasitic c=30f
-xrloadn outn loadn 0 rppd w=5u l=0.85u b=0
-xcloadn loadn 0 cap_cmim w=115u l=115u
+* A second copy with its outputs held 100 mV off vcm by ideal sources, so each
+* amplifier drives its gate bias to the end of its swing
+ecopy vcm_copy 0 vcm 0 1
+vswingp swingp vcm_copy dc 0.1
+vswingn swingn vcm_copy dc 0.1
+xswing swingp swingn swing_gpp swing_gpn vbp vbn vcn vcp vcm_copy vtail vdd 0 lnta_cmfb
 
 .control
-set num_threads=1
+set needed_low = 10
+set needed_high = -10
+set worst_offset = 0
+foreach k 0 1 8
+  alterparam code=$k
+  reset
+  op
+  let offset = 1000*max(abs(v(outp) - v(vcm)), abs(v(outn) - v(vcm)))
+  let low = min(v(vgpp), v(vgpn))
+  let high = max(v(vgpp), v(vgpn))
+  if offset > $worst_offset
+    set worst_offset = "$&offset"
+  end
+  if low < $needed_low
+    set needed_low = "$&low"
+  end
+  if high > $needed_high
+    set needed_high = "$&high"
+  end
+  let gate_p = v(vgpp)
+  let gate_n = v(vgpn)
+  let supply = 1e6*i(vloops)
+  echo "cmfb_vgpp_code$k = $&gate_p"
+  echo "cmfb_vgpn_code$k = $&gate_n"
+  echo "cmfb_supply_ua_code$k = $&supply"
+end
+
+* ends of the swing, outputs high then low
+alter vswingp dc = 0.1
+alter vswingn dc = 0.1
 op
-let offset_p = 1000*(v(outp)-v(vcm))
-let offset_n = 1000*(v(outn)-v(vcm))
-let vcm_na = 1e9*i(vcm)
-let gm_p = 1000*(@n.xcmfb.xm_trimp.nsg13_lv_pmos[gm] + @n.xcmfb.xm_sinkp.nsg13_lv_nmos[gm])
-let gm_n = 1000*(@n.xcmfb.xm_trimn.nsg13_lv_pmos[gm] + @n.xcmfb.xm_sinkn.nsg13_lv_nmos[gm])
-let standing_p = 1e6*@n.xcmfb.xm_trimp.nsg13_lv_pmos[ids]
-let standing_n = 1e6*@n.xcmfb.xm_trimn.nsg13_lv_pmos[ids]
-let supply_ua = -1e6*i(vdd)
-echo "cmfb_offset_p_mv = $&offset_p"
-echo "cmfb_offset_n_mv = $&offset_n"
-echo "cmfb_vcm_current_na = $&vcm_na"
-echo "cmfb_trim_gm_p_ms = $&gm_p"
-echo "cmfb_trim_gm_n_ms = $&gm_n"
-echo "cmfb_standing_p_ua = $&standing_p"
-echo "cmfb_standing_n_ua = $&standing_n"
-echo "cmfb_supply_ua = $&supply_ua"
-
-* trim range: bank error at which the output leaves vcm by 10 mV
-* -999 marks a range that did not end inside the sweep, or a failed measure
-dc ierrp -500u 500u 2u
-let err = v(outp)-v(vcm)
-let lo = 1
-let hi = -1
-meas dc lo when err=-0.01 cross=last
-meas dc hi when err=0.01 cross=1
-let range_neg = 1e6*lo
-let range_pos = 1e6*hi
-if lo > 0
-  let range_neg = -999
-end
-if hi < 0
-  let range_pos = -999
-end
-echo "cmfb_range_neg_p_ua = $&range_neg"
-echo "cmfb_range_pos_p_ua = $&range_pos"
-
-dc ierrn -120u 120u 0.5u
-let err = v(outn)-v(vcm)
-let lo = 1
-let hi = -1
-meas dc lo when err=-0.01 cross=last
-meas dc hi when err=0.01 cross=1
-let range_neg = 1e6*lo
-let range_pos = 1e6*hi
-if lo > 0
-  let range_neg = -999
-end
-if hi < 0
-  let range_pos = -999
-end
-echo "cmfb_range_neg_n_ua = $&range_neg"
-echo "cmfb_range_pos_n_ua = $&range_pos"
+let high_end = min(v(swing_gpp), v(swing_gpn))
+set swing_high = "$&high_end"
+alter vswingp dc = -0.1
+alter vswingn dc = -0.1
+op
+let low_end = max(v(swing_gpp), v(swing_gpn))
+set swing_low = "$&low_end"
+let spare_low = 1000*($needed_low - $swing_low)
+let spare_high = 1000*($swing_high - $needed_high)
+echo "cmfb_swing_low = $swing_low"
+echo "cmfb_swing_high = $swing_high"
+echo "cmfb_spare_low_mv = $&spare_low"
+echo "cmfb_spare_high_mv = $&spare_high"
+echo "cmfb_offset_mv = $worst_offset"
 .endc
 .end

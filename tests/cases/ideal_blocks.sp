@@ -45,20 +45,20 @@ rbm vcm vbm 1 noisy=0
 rtail vcm vtail 1 noisy=0
 .ends lnta_bias
 
-* One pole after the sense drives the control node through 1 kohm, and a transconductance
-* controlled by that node sinks current while it is high, so holding the node at AC ground kills the loop
-.subckt lnta_cmfb outp outn vcm vtail vdd vss
+* One pole after the sense drives the gate-bias port through 1 kohm, and a transconductance
+* controlled by that port sinks current while it is high, so holding the port at AC ground kills the loop
+.subckt lnta_cmfb outp outn vgpp vgpn vbp vbn vcn vcp vcm vtail vdd vss
 .param loop_g = {code == loop_code ? loop_gm_other : loop_gm}
 esense_p ap vss outp vcm 1
 rpole_p ap bp {1/(6.283185307*loop_pole*1p)} noisy=0
 cpole_p bp vss 1p
 edrive_p dp vss bp vss 1
-rdrive_p dp ctlp 1k noisy=0
-gtrim_p outp vss ctlp vss {loop_g}
+rdrive_p dp vgpp 1k noisy=0
+gtrim_p outp vss vgpp vss {loop_g}
 esense_n an vss outn vcm 1
 rpole_n an bn {1/(6.283185307*loop_pole*1p)} noisy=0
 cpole_n bn vss 1p
 edrive_n dn vss bn vss 1
-rdrive_n dn ctln 1k noisy=0
-gtrim_n outn vss ctln vss {loop_g}
+rdrive_n dn vgpn 1k noisy=0
+gtrim_n outn vss vgpn vss {loop_g}
 .ends lnta_cmfb
