@@ -127,10 +127,11 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
        of lag at tt and 1.8 GHz, the stage's gm falls to 17.7 mS at ss_hot, S11 -6.89 dB and NF
        5.13 dB at ss_hot.
      - serious
-     - A source follower (circuits/lnta_follower.sp) takes the An bank off y, Rf is 365 ohm so
-       that abs(Av) times the follower's gain matches the five-unit ratio, and the stage runs
-       near 1.8 mA at tt. The lag left at y is 27 to 33 deg. Balance over temperature is still
-       open (see doc/failures.md).
+     - A source follower (circuits/lnta_follower.sp) with a resistor sink takes the An bank off
+       y, Rf is 400 ohm so that abs(Av) times the follower's gain matches the five-unit ratio,
+       and the Mn1 cascode is 48 um to keep y light. The stage runs near 1.8 mA at tt. NF at
+       ss_hot is 4.42 dB and S11 -8.77 dB. Balance over corners is out of reach (see
+       doc/failures.md).
      - benches/blocks/bias_core.sp prints abs(y/x), the y lag, the follower's gain, balance,
        gain and S11 at each corner; ``band``, ``noise`` and ``codes`` rows.
    * - 15
@@ -139,9 +140,9 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
        the code.
      - serious
      - The vbp replica is a third of a unit with both cascodes, diode-connected through its PMOS
-       cascode. Loops that drive each bank's PMOS gate bias were built and measured at tt, but
-       the whole circuit then had no DC solution at ss_cold, so the first cut's trim loops
-       stand. Open.
+       cascode. Each loop drives its bank's PMOS gate bias through an integrator hung from vbp,
+       with a degenerated amplifier whose Gm follows an rppd, so its authority scales with the
+       code. Every output stays within 30 mV of vcm in the whole run (see the README).
      - ``codes.offset_mv`` under the project's row ``output_offset`` (30 mV, every sample and
        corner).
    * - 16
@@ -181,8 +182,10 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
    * - 21
      - A stage gm of 25 mS sets abs(Av) to 5.91 against the unit ratio of 5.
      - serious
-     - abs(Av) is now matched against five units times the follower's gain. It moves 1.5 to
-       2 dB between -40 and 85 C, because Mp1's output conductance caps it at ss_hot. Open.
+     - abs(Av) is now matched against five units times the follower's gain. The outputs still
+       move from +1.2 dB (ss_hot) to -1.4 dB (ff_cold) apart, because Mp1's output conductance
+       caps abs(Av) hot and cold corners have gm to spare. Out of reach after three recorded
+       attempts, and listed in signoff/pending.
      - ``codes.imbalance_db`` at every corner.
    * - 22
      - Unit density, supply, the x budget and headroom do not close together.
@@ -193,14 +196,15 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
    * - 23
      - A zero at 300 kHz cannot hold 60 deg over C_acgnd of 10 to 40 pF.
      - serious
-     - Met by the gate-bias loops (73 deg at tt, 10 to 40 pF in benches/blocks/cmfb_loop.sp at commit d38cbdd),
-       which are not in the circuit (case 15). The trim loops stand.
+     - The gate-bias loops cross at 0.2 to 0.9 MHz over codes and corners, with the zero near
+       85 kHz (Ap) and 115 kHz (An). The least margin is about 61 deg, the Ap loop at code 1 and
+       ff_cold. benches/blocks/cmfb_loop.sp sweeps C_acgnd of 10 to 40 pF on a stand-in.
      - ``stab.cmfb_pm_deg``.
    * - 24
      - At code 0 a bank loop has no plant and its integrator runs to a rail.
      - serious
-     - The first cut's trim loops keep their plant at code 0 (the trim itself). The always-on
-       trim unit of the gate-bias loops goes with case 15.
+     - An always-on trim per output, a third of a unit with its PMOS gate on the loop output,
+       keeps each loop closed at code 0.
      - ``stab`` at code 0, ``tran.settle_us_3`` after the step 0 to 8.
 
 Cases the first review worked through and found to hold: power (6.7 mW typical), the matching
