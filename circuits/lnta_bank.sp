@@ -19,7 +19,4 @@ xcell5 gn gp out t5 vcn vcp vdd vss lnta_gm_cell units={units}
 xcell6 gn gp out t6 vcn vcp vdd vss lnta_gm_cell units={units}
 xcell7 gn gp out t7 vcn vcp vdd vss lnta_gm_cell units={units}
 
-* wire loads, longer across the larger bank
-xwgn gn vss cparasitic c={20f+units*2f}
-xwgp gp vss cparasitic c={20f+units*2f}
 .ends

@@ -2,7 +2,7 @@
 .subckt lnta_core in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vgpn vcn vcp vcm1 vbm vdd vss
 
 * input coupling
-xcin x in cap_cmim w=115.5u l=115.5u ; 20 pF, bottom plate at the pad
+xcin x in cap_cmim w=57.75u l=57.75u m=4 ; 20 pF, bottom plate at the pad, four plates because the kit allows 5625 um2 a MIM
 xrpd in vss vss rppd w=0.5u l=19.4u ; 10 kohm holds the pad at 0 V
 
 xmatch x y vbm vcm1 vdd vss lnta_match
@@ -16,9 +16,4 @@ xan yf outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpn vcn vcp vdd vss lnta_bank units=1
 * on the side that helps the noise cancellation
 xceq outp vss cap_cmim w=26u l=26u ; 1.0 pF
 
-* wire loads
-xwx x vss cparasitic c=30f
-xwy y vss cparasitic c=20f
-xwoutp outp vss cparasitic c=30f
-xwoutn outn vss cparasitic c=30f
 .ends

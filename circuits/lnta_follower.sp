@@ -11,7 +11,4 @@ xrg vdd gf vss rppd w=0.5u l=59u ; 30 kohm, high-pass corner near 5 MHz
 xmf vdd gf yf vss sg13_lv_nmos w=32u l=0.13u ng=16 rfmode=1 ; lags about 10 deg at 1.8 GHz with the An gates on yf
 xms yf vbn vss vss sg13_lv_nmos w=120u l=0.13u ng=60 ; twenty unit input devices, about 2 mA from the unit bias
 
-* wire loads
-xwgf gf vss cparasitic c=5f
-xwyf yf vss cparasitic c=20f
 .ends

@@ -29,9 +29,4 @@ xmpoff pcg en vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 ; minimum, only holds the
 xdcn ncg vss cap_cmim w={sqrt(units*100p)} l={sqrt(units*100p)}
 xdcp pcg vdd cap_cmim w={sqrt(units*200p)} l={sqrt(units*200p)}
 
-* wire loads
-xwdn dn vss cparasitic c=2f
-xwdp dp vss cparasitic c=2f
-xwncg ncg vss cparasitic c=2f
-xwpcg pcg vss cparasitic c=2f
 .ends

@@ -13,7 +13,4 @@ xrbm vbm gp vss rppd w=0.5u l=59u ; 30 kohm
 * feedback
 xrf y x vss rppd w=4u l=5.3u ; 365 ohm, abs(Av) near 6 so that the follower leaves the An gates balanced against Ap
 
-* wire loads
-xwn1 n1 vss cparasitic c=5f
-xwgp gp vss cparasitic c=5f
 .ends
