@@ -4,10 +4,11 @@ CONFIG := signoff/goosteer.toml
 BENCH ?= tran
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= 2
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: main sim test pytest signoff blocks crossed clean
+.PHONY: main sim test pytest signoff layout blocks crossed clean
 
 # The main job: the whole circuit in the time domain at the typical corner
 main:
@@ -23,12 +24,23 @@ pytest:
 	$(PYTHON) -m pip install --quiet --requirement requirements-test.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
 	done; \
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending; exit $$status
+
+# The drawn core: Magic runs the script in batch, then EXTBlock goes onto the rppd bodies
+layout: build/layout/lnta_core.gds
+
+build/layout/lnta_core.gds: layout/lnta_core.tcl layout/extblock.py
+	rm -rf build/layout
+	mkdir -p build
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/lnta_core.tcl \
+	  < /dev/null > build/lnta_core.magic.log 2>&1
+	@test -f $@ || { grep -i -A3 error build/lnta_core.magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
 # Block benches at one corner, outside sign-off
 blocks:
