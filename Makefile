@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= 2
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: main sim test pytest signoff layout blocks crossed clean
+.PHONY: main sim test pytest signoff layout picture blocks crossed clean
 
 # The main job: the whole circuit in the time domain at the typical corner
 main:
@@ -41,6 +41,10 @@ build/layout/lnta_core.gds: layout/lnta_core.tcl layout/extblock.py
 	  < /dev/null > build/lnta_core.magic.log 2>&1
 	@test -f $@ || { grep -i -A3 error build/lnta_core.magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# The layout picture in doc/
+picture: layout
+	$(KLAYOUT_PYTHON) layout/picture.py build/layout/lnta_core.gds doc/lnta_core.png
 
 # Block benches at one corner, outside sign-off
 blocks:

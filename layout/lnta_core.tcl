@@ -83,25 +83,32 @@ proc device {model x y params} {
     select clear
 }
 
+# Vias cover 40 % of each stripe, so that source and drain face each other on metal 2
+# only where up and down extensions overlap.
 proc mos {model x y size} {
     global gate_l
     lassign $size width fingers
     set w [expr {double($width) / $fingers}]
-    device $model $x $y [list w $w l $gate_l nf $fingers guard 0 conn_gates 1 viagate 0 botc 0 topc 1]
-    return $w
+    device $model $x $y [list w $w l $gate_l nf $fingers guard 0 conn_gates 1 viagate 0 botc 0 topc 1 viasrc 40 viadrn 40]
 }
 
-# channel tracks, nearest the device row first
-set channel_top -1.2
+# channel tracks, nearest the device row first; a dash leaves a gap between nets that
+# must not couple (outp from outn, each bank's gates from the other's and from the outputs)
 set track(vss) -1.8
 set track(vdd) -3.1
-set names {outp outn gnp gpp gnn gpn x y yf gf gpm in vbn vgpp vgpn vcn vcp vcm1 vbm en enb}
+set names {outp - outn - x gnp gpp - gnn gpn yf - y gf gpm in vbn vgpp vgpn vcn vcp vcm1 vbm en enb}
 foreach bank {p n} {foreach i {0 1 2 3 4 5 6 7} {lappend names ncg$bank$i}}
 foreach bank {p n} {foreach i {0 1 2 3 4 5 6 7} {lappend names pcg$bank$i}}
 foreach i {0 1 2 3 4 5 6 7} {lappend names dn$i dp$i}
-set k 0
-foreach net $names {set track($net) [expr {-4.2 - 0.6 * $k}]; incr k}
-set channel_bottom [expr {-4.2 - 0.6 * $k}]
+set t -4.2
+foreach net $names {
+    if {$net eq "-"} {
+        set t [expr {$t - 1.2}]
+    } else {
+        set track($net) $t
+        set t [expr {$t - 0.6}]
+    }
+}
 
 proc trackof {net} {
     global track
@@ -153,20 +160,19 @@ proc gate {x y w xg} {
     return $gy
 }
 
-# device row: rails, wells and taps
+# device row: rails, and the n-well over the p-channel half
 set rail_vss {0 1.0}
 set rail_vdd {18.1 19.1}
-set nmos_top 7.64
 set pmos_bottom 8.44
-set pmos_top 17.6
+set unit_tops {17.6 14.12 7.64 3.79}
 
-# stacked column: devices top-down as {model size up down gate}; bars sit between them
-proc column {x0 width devices gates tracks} {
-    global rail_vss rail_vdd nmos_top pmos_bottom pmos_top
+# stacked column: devices top-down as {model size up down top}, a metal 2 bar between
+# each two; tracks gives the bars that drop to the channel, slots the gates' gutter places
+proc column {x0 width devices gates tracks {slots {0 0.6 1.2 1.8}}} {
+    global rail_vdd
     set xc [expr {$x0 + $width / 2.0}]
     set gutter [expr {$x0 + $width + 0.6}]
     set bar_bottom [lindex $rail_vdd 0]
-    set last_up ""
     set n 0
     foreach spec $devices {
         lassign $spec model size up down top
@@ -195,13 +201,11 @@ proc column {x0 width devices gates tracks} {
             }
         }
         set net [lindex $gates $n]
-        set xg [expr {$gutter + 0.6 * $n}]
-        set gy [gate $xc $y $w $xg]
-        if {$net ne "-"} {drop $net $xg $gy}
+        set xg [expr {$gutter + [lindex $slots $n]}]
+        drop $net $xg [gate $xc $y $w $xg]
         incr n
     }
 }
-
 
 # vdd or vss taken from a rail down a spare gutter track
 proc tap {net x} {
@@ -212,11 +216,11 @@ proc tap {net x} {
 
 # dummy column: unit devices with every terminal on its rail
 proc dummy {x0 width} {
-    global unit_mn unit_mp unit_mnc unit_mpc rail_vdd
+    global unit_mn unit_mp unit_mnc unit_mpc unit_tops rail_vdd
     set xc [expr {$x0 + $width / 2.0}]
     set gutter [expr {$x0 + $width + 0.6}]
-    foreach {model size top} [list sg13_lv_pmos $unit_mp 17.6 sg13_lv_pmos $unit_mpc 14.12 \
-                                  sg13_lv_nmos $unit_mnc 7.64 sg13_lv_nmos $unit_mn 3.79] {
+    foreach model {sg13_lv_pmos sg13_lv_pmos sg13_lv_nmos sg13_lv_nmos} \
+            size [list $unit_mp $unit_mpc $unit_mnc $unit_mn] top $unit_tops {
         set w [expr {double([lindex $size 0]) / [lindex $size 1]}]
         mos $model $xc [expr {$top - 0.275 - $w/2}] $size
         set gy [expr {$top - 0.15}]
@@ -233,7 +237,8 @@ proc dummy {x0 width} {
 
 # one gm unit of cell i in bank p (Ap) or n (An); Ap units join their cell's dp and dn
 proc unit {x0 width cell bank} {
-    global unit_mn unit_mp unit_mnc unit_mpc
+    global unit_mn unit_mp unit_mnc unit_mpc unit_tops
+    lassign $unit_tops top_mp top_mpc top_mnc top_mn
     if {$bank eq "p"} {
         set dp dp$cell
         set dn dn$cell
@@ -244,12 +249,14 @@ proc unit {x0 width cell bank} {
         set tracks [dict create outn 0]
     }
     set out [expr {$bank eq "p" ? "outp" : "outn"}]
+    # Both input gates carry the same signal, so their drops sit side by side, and the
+    # cascode gates keep their distance.
     column $x0 $width [list \
-        [list sg13_lv_pmos $unit_mp vdd $dp 17.6] \
-        [list sg13_lv_pmos $unit_mpc $dp $out 14.12] \
-        [list sg13_lv_nmos $unit_mnc $out $dn 7.64] \
-        [list sg13_lv_nmos $unit_mn $dn vss 3.79]] \
-        [list gp$bank pcg$bank$cell ncg$bank$cell gn$bank] $tracks
+        [list sg13_lv_pmos $unit_mp vdd $dp $top_mp] \
+        [list sg13_lv_pmos $unit_mpc $dp $out $top_mpc] \
+        [list sg13_lv_nmos $unit_mnc $out $dn $top_mnc] \
+        [list sg13_lv_nmos $unit_mn $dn vss $top_mn]] \
+        [list gp$bank pcg$bank$cell ncg$bank$cell gn$bank] $tracks {0 1.8 2.4 0.6}
 }
 
 # enable inverter and cascode gate switches of cell i, bank p or n, side by side
@@ -387,7 +394,7 @@ tap vdd [expr {$x + 30.96 + 0.6 + 1.2}]
 tap vss [expr {$x + 30.96 + 0.6 + 1.8}]
 set x [expr {$x + 34.6}]
 
-set pitch 6.2
+set pitch 6.8
 dummy $x 2.96
 set x [expr {$x + $pitch}]
 set array_start $x
