@@ -96,7 +96,7 @@ proc mos {model x y size} {
 # must not couple (outp from outn, each bank's gates from the other's and from the outputs)
 set track(vss) -1.8
 set track(vdd) -3.1
-set names {outp - outn - x gnp gpp - gnn gpn yf - y gf gpm in vbn vgpp vgpn vcn vcp vcm1 vbm en enb}
+set names {outp - outn - x gnp - gnn yf - y gf in vbn vgpp vgpn vcn vcp vcm1 vbm en enb}
 foreach bank {p n} {foreach i {0 1 2 3 4 5 6 7} {lappend names ncg$bank$i}}
 foreach bank {p n} {foreach i {0 1 2 3 4 5 6 7} {lappend names pcg$bank$i}}
 foreach i {0 1 2 3 4 5 6 7} {lappend names dn$i dp$i}
@@ -109,6 +109,11 @@ foreach net $names {
         set t [expr {$t - 0.6}]
     }
 }
+
+# The p-channel input gates sit at the top of the row, so their trunks run just above it.
+set track(gpp) 20.3
+set track(gpm) 20.9
+set track(gpn) 22.1
 
 proc trackof {net} {
     global track
@@ -315,14 +320,14 @@ proc claim {layer x0 x1 y0 y1} {
     lappend straps [list $layer $x0 $x1 [expr {min($y0,$y1)}] [expr {max($y0,$y1)}]]
 }
 
-set row_a 22
+set row_a 24
 set row_b -48
 proc mim {x side top bottom row} {
     global row_a row_b
     set side [expr {double($side)}]
     set tb [trackof $bottom]
     set tt [trackof $top]
-    # slide right until no strap crosses another net's strap
+    # slide right until the straps keep clear of every strap placed before
     while 1 {
         set cx [expr {$x + 0.6 + $side/2}]
         if {$row eq "a"} {
