@@ -16,15 +16,14 @@ set en_pcn    {0.5 1}
 set en_pcp    {1 1}
 set en_poff   {0.6 1}
 set match_mn1  {64 32}
-set match_mn1c {72 36}
+set match_mn1c {48 24}
 set match_mp1  {64 32}
-set follow_mf  {32 16}
-set follow_ms  {120 60}
+set follow_mf  {48 24}
 set gate_l 0.13
 
 # MIM sides (square), bypass caps per unit count
 set cin_side  57.75     ;# xcin, 20 pF drawn as four (m=4)
-set ceq_side  26
+set ceq_side  25.2
 set cc_side   26        ;# follower coupling
 set cp_side   32        ;# Mp1 gate coupling
 set ccap_side [expr {sqrt(5*640+275)}]
@@ -35,7 +34,8 @@ set dcp_side  [dict create 5 [expr {sqrt(1000)}] 1 [expr {sqrt(200)}]]
 # rppd: width, length
 set r_pd   {0.5 19.4}
 set r_bias {0.5 59}
-set r_f    {4 5.3}
+set r_f    {4 5.8}
+set r_s    {8 5}
 
 # common-centroid order of the 48 units, left half; the right half mirrors it with cell 7 - i
 set half {p0 p4 n0 p1 p5 p2 p6 p3 n1 p7 p0 p4 p1 p5 n2 p2 p6 p3 p7 p0 n3 p1 p2 p3}
@@ -392,12 +392,10 @@ tap vdd [expr {$x + 18.72 + 0.6 + 1.8}]
 tap vss [expr {$x + 18.72 + 0.6 + 2.4}]
 set x [expr {$x + 23}]
 
-column $x 30.96 [list \
-    [list sg13_lv_nmos $follow_mf vdd yf 7.64] \
-    [list sg13_lv_nmos $follow_ms yf vss 4.29]] {gf vbn} [dict create yf 0]
-tap vdd [expr {$x + 30.96 + 0.6 + 1.2}]
-tap vss [expr {$x + 30.96 + 0.6 + 1.8}]
-set x [expr {$x + 34.6}]
+column $x 12.48 [list \
+    [list sg13_lv_nmos $follow_mf vdd yf 7.64]] {gf} [dict create yf 0]
+tap vdd [expr {$x + 12.48 + 0.6 + 1.2}]
+set x [expr {$x + 16}]
 
 set pitch 6.8
 dummy $x 2.96
@@ -474,6 +472,7 @@ set x [resistor $x $r_bias vgpp gpp]
 set x [resistor $x $r_bias vbn gnn]
 set x [resistor $x $r_bias vgpn gpn]
 set x [resistor [expr {$x + 1.5}] $r_f y x]
+set x [resistor [expr {$x + 3}] $r_s yf vss]
 
 # trunks; both banks' gate and output trunks run the whole array
 foreach net {gnp gpp gnn gpn outp outn} {
