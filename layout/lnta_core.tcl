@@ -21,6 +21,10 @@ set match_mp1  {64 32}
 set follow_mf  {48 24}
 set gate_l 0.13
 
+# The unit cascodes' contacts cover half of each finger, which cuts the facing
+# metal 1 between the output and the cascode sources by about a quarter of outp.
+set cover 50
+
 # MIM sides (square), bypass caps per unit count
 set cin_side  57.75     ;# xcin, 20 pF drawn as four (m=4)
 set ceq_side  25.2
@@ -85,18 +89,19 @@ proc device {model x y params} {
 
 # Vias cover 40 % of each stripe, so that source and drain face each other on metal 2
 # only where up and down extensions overlap.
-proc mos {model x y size} {
+proc mos {model x y size {cover 100}} {
     global gate_l
     lassign $size width fingers
     set w [expr {double($width) / $fingers}]
-    device $model $x $y [list w $w l $gate_l nf $fingers guard 0 conn_gates 1 viagate 0 botc 0 topc 1 viasrc 40 viadrn 40]
+    device $model $x $y [list w $w l $gate_l nf $fingers guard 0 conn_gates 1 viagate 0 botc 0 topc 1 viasrc 40 viadrn 40 diffcov $cover]
 }
 
 # channel tracks, nearest the device row first; a dash leaves a gap between nets that
-# must not couple (outp from outn, each bank's gates from the other's and from the outputs)
+# must not couple (the gate trunks from vdd and from each other, outp from outn, x and yf
+# from the gate trunks). The gate trunks come first, so their drops are the short ones.
 set track(vss) -1.8
 set track(vdd) -3.1
-set names {outp - outn - x gnp - gnn yf - y gf in vbn vgpp vgpn vcn vcp vcm1 vbm en enb}
+set names {- - gnp - gnn - - outp - - outn - - x - yf - y gf in vbn vgpp vgpn vcn vcp vcm1 vbm en enb}
 foreach bank {p n} {foreach i {0 1 2 3 4 5 6 7} {lappend names ncg$bank$i}}
 foreach bank {p n} {foreach i {0 1 2 3 4 5 6 7} {lappend names pcg$bank$i}}
 foreach i {0 1 2 3 4 5 6 7} {lappend names dn$i dp$i}
@@ -109,11 +114,12 @@ foreach net $names {
         set t [expr {$t - 0.6}]
     }
 }
+set channel_bottom [expr {$t - 0.3}]
 
 # The p-channel input gates sit at the top of the row, so their trunks run just above it.
-set track(gpp) 20.3
-set track(gpm) 20.9
-set track(gpn) 22.1
+set track(gpp) 21.3
+set track(gpm) 22.3
+set track(gpn) 23.3
 
 proc trackof {net} {
     global track
@@ -174,7 +180,7 @@ set unit_tops {17.6 14.12 7.64 3.79}
 # stacked column: devices top-down as {model size up down top}, a metal 2 bar between
 # each two; tracks gives the bars that drop to the channel, slots the gates' gutter places
 proc column {x0 width devices gates tracks {slots {0 0.6 1.2 1.8}}} {
-    global rail_vdd
+    global rail_vdd unit_mpc unit_mnc
     set xc [expr {$x0 + $width / 2.0}]
     set gutter [expr {$x0 + $width + 0.6}]
     set bar_bottom [lindex $rail_vdd 0]
@@ -186,7 +192,7 @@ proc column {x0 width devices gates tracks {slots {0 0.6 1.2 1.8}}} {
         set p [string match *pmos $model]
         set below [expr {$p ? 0.405 : 0.275}]
         set y [expr {$top - 0.275 - $w/2}]
-        mos $model $xc $y $size
+        mos $model $xc $y $size [expr {$size in [list $unit_mpc $unit_mnc] ? $::cover : 100}]
         set xs [stripes $xc $fingers]
         # up stripes to the rail or to the bar above
         set ytop [expr {$up eq "vdd" ? [lindex $rail_vdd 0] + 0.5 : $bar_bottom + 0.4}]
@@ -320,8 +326,8 @@ proc claim {layer x0 x1 y0 y1} {
     lappend straps [list $layer $x0 $x1 [expr {min($y0,$y1)}] [expr {max($y0,$y1)}]]
 }
 
-set row_a 24
-set row_b -48
+set row_a 25
+set row_b [expr {$channel_bottom - 1.5}]
 proc mim {x side top bottom row} {
     global row_a row_b
     set side [expr {double($side)}]
@@ -367,7 +373,8 @@ proc resistor {x size top bottom} {
     lassign $size w l
     set w [expr {double($w)}]
     set l [expr {double($l)}]
-    set cy [expr {-47 - 0.6 - $l/2}]
+    global channel_bottom
+    set cy [expr {$channel_bottom - 0.5 - 0.6 - $l/2}]
     device rppd $x $cy [list w $w l $l bar 0 guard 0]
     set yt [expr {$cy + $l/2 + 0.24}]
     set yb [expr {$cy - $l/2 - 0.24}]
