@@ -13,7 +13,4 @@ xmf vdd gf yf vss sg13_lv_nmos w=48u l=0.13u ng=24 rfmode=1 ; about 2.6 mA at tt
 * ss_hot and about 100 fF of drain on yf. The follower's current then follows its Vgs.
 xrs yf vss vss rppd w=8u l=5u b=0 ; about 175 ohm, 2.6 mA at tt and 1.7 mA at ss_hot
 
-* wire loads
-xwgf gf vss cparasitic c=5f
-xwyf yf vss cparasitic c=20f
 .ends
