@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= 2
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: main sim test pytest signoff layout picture blocks crossed clean
+.PHONY: main sim test pytest signoff layout extract picture blocks crossed clean
 
 # The main job: the whole circuit in the time domain at the typical corner
 main:
@@ -24,7 +24,7 @@ pytest:
 	$(PYTHON) -m pip install --quiet --requirement requirements-test.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extract
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
@@ -41,6 +41,13 @@ build/layout/lnta_core.gds: layout/lnta_core.tcl layout/extblock.py
 	  < /dev/null > build/lnta_core.magic.log 2>&1
 	@test -f $@ || { grep -i -A3 error build/lnta_core.magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
+
+# The core's extracted netlist with each device's fingers merged, which both configurations simulate
+extract: build/extracted/lnta_core.merged.spice
+
+build/extracted/lnta_core.merged.spice: build/layout/lnta_core.gds layout/merge_fingers.py $(wildcard circuits/lnta_core.sp circuits/lnta_match.sp circuits/lnta_follower.sp circuits/lnta_bank.sp circuits/lnta_gm_cell.sp)
+	signoff extract signoff/lnta_core.toml lnta_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/lnta_core.spice $@
 
 # The layout picture in doc/
 picture: layout

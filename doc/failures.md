@@ -150,6 +150,21 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   rfmode=1 devices far from the true solution, and band read 6.8 dB. The benches keep ngspice's
   default stepping.
 
+## Layout
+
+- **One row of 48 units carried too much wiring.** The first drawn core is one device row over
+  one routing channel, about 680 by 200 um. Extracted, outp carries about 380 fF, the Ap gate
+  nets 130 and 174 fF and x 160 fF (ground and coupling), against the 20 to 50 fF that the
+  schematic estimated. A redraw as a two-dimensional array is the next step.
+- **Finger-by-finger extraction ran ten times slower.** Magic extracts every finger of a
+  multi-finger device as a device of its own (940 instead of 196 transistors in the core), so a
+  band run took 280 to 980 s and a codes sample about 450 s, and each lone rfmode=1 finger
+  takes the model's single-finger terms (the kit's notes give up to 20% more gate capacitance).
+  layout/merge_fingers.py merges the fingers of each device back into one instance with ng
+  fingers, as the schematic has it, and keeps every wiring capacitance. With the first layout
+  the band bench read 10.12 dB and -7.29 dB finger by finger and 11.15 dB and -9.52 dB merged,
+  at tt.
+
 ## Benches
 
 - **Noise figure read 0.2 dB low.** ngspice 45 takes a resistor's temp parameter 27 degrees high
