@@ -48,6 +48,9 @@ set row_pitch 21
 set rows 6
 set an_rows {2 3}
 
+# cell of each array column, so that the cells switched on first sit at the centre
+set order {7 5 3 1 0 2 4 6}
+
 set root [file dirname [file dirname [file normalize [info script]]]]
 set out $root/build/layout
 file mkdir $out
@@ -435,14 +438,14 @@ set out_x [dict create outn 283 outp 286]
 set control_x 322
 set pocket 126
 
-# gm array: column c is cell c, and each column has one An unit in a middle row
+# gm array: each column holds one cell, with its An unit in a middle row
 for {set row 0} {$row < $rows} {incr row} {
     set base [expr {$row * $row_pitch}]
     rails $row_start $row_end $base
     dummy [expr {$row_start + 1}] $base
     for {set c 0} {$c < 8} {incr c} {
         set bank [expr {$row == [lindex $an_rows [expr {$c % 2}]] ? "n" : "p"}]
-        unit [expr {$array_start + $c * $pitch}] $base $c $bank
+        unit [expr {$array_start + $c * $pitch}] $base [lindex $order $c] $bank
     }
     dummy [expr {$array_start + 8 * $pitch}] $base
     stack 277 [expr {$base + 18.6}] 2 3
