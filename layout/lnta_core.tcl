@@ -1,7 +1,4 @@
-# Goosteer LNTA core (lnta_core and its children), drawn from the kit's Magic device generators.
-# The 48 gm units form an array of eight cell columns by six rows; the coupling caps stand in a
-# column to its left and take the gate spines on metal 5, and the outputs join on metal 5 to its
-# right. Bias, enable and bypass nets drop to a metal 4 channel under everything. Run by `make layout`.
+# Goosteer LNTA core drawn from the kit's Magic device generators, run by `make layout`
 
 # device sizes: total width and fingers, as in circuits/
 set unit_mn   {6 3}     ;# lnta_gm_cell xmn at units=1
@@ -462,7 +459,7 @@ foreach key [array names lines] {
     r metal3 [expr {$x-0.15}] [lindex $ys 0] [expr {$x+0.15}] [lindex $ys end]
 }
 
-# spines: gates end on their metal 5 line left of the array, outputs on theirs to the right
+# spines and their metal 5 joins, gates left of the array and outputs right of it
 foreach key [array names spine] {
     lassign $key net y
     lassign $spine($key) lo hi
@@ -483,7 +480,7 @@ foreach net {outp outn} {
     r metal5 [expr {$x-0.4}] [expr {[lindex $ys 0]-0.4}] [expr {$x+0.4}] [expr {[lindex $ys end]+0.4}]
 }
 
-# coupling caps: Ap's two below, An's two above, right-aligned so that x and yf stay apart
+# coupling caps, Ap's under An's
 set ap_x [expr {$column_x + 0.6 + [g $ccap_side]/2}]
 set an_x [expr {$column_x + [g $ccap_side] + 1.2 - 0.6 - [g $ccan_side]/2}]
 set column_edge [expr {$column_x + [g $ccap_side] + 1.2}]
@@ -510,7 +507,7 @@ foreach {net bias} {gpp vgpp gnp vbn gpn vgpn gnn vbn} {
     drop $bias $xr $yb
 }
 
-# Cin: bottom plates joined on metal 5 (in), top plates on TopMetal1 (x) into the Ap caps
+# Cin, bottom plates (in) joined on metal 5 and top plates (x) on TopMetal1
 foreach cx $cin_x {foreach cy $cin_y {cap $cx $cy $cin_side}}
 r metal5 15 58 25 63
 r metal5 77 58 87 63
@@ -610,7 +607,7 @@ stack $xt $yt 3 5
 up6 $xt $yt
 r metal2 131 [expr {$yb-0.15}] 135 [expr {$base+0.5}]
 
-# Ceq on outp; its bottom plate steps down to the vss track
+# Ceq on outp, its bottom plate down to the vss track
 cap 302.2 14.2 $ceq_side
 r metal6 285 13 291 15
 up6 286 14
