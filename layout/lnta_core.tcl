@@ -21,8 +21,8 @@ set gate_l 0.13
 
 # The unit cascodes' contacts cover 30 % of each finger, and the vias of every column
 # device 20 % of each stripe. Source and drain then face each other on less metal, which
-# takes about 80 fF off outp. The added contact resistance is not extracted; at 100 uA a
-# unit it is small next to the cascodes' 1/gm.
+# takes about 80 fF off outp. The added contact resistance is not extracted, but at 100 uA
+# a unit it is small next to the cascodes' 1/gm.
 set cover 30
 set vias 20
 
