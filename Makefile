@@ -42,12 +42,15 @@ build/layout/lnta_core.gds: layout/lnta_core.tcl layout/extblock.py
 	@test -f $@ || { grep -i -A3 error build/lnta_core.magic.log; exit 1; }
 	$(KLAYOUT_PYTHON) layout/extblock.py $@
 
-# The core's extracted netlist with each device's fingers merged, which both configurations simulate
+# The core's extracted netlist with each device's fingers merged, which both configurations simulate.
+# Magic's own netlist comes from a copy of the configuration without the extracted key.
 extract: build/extracted/lnta_core.merged.spice
 
 build/extracted/lnta_core.merged.spice: build/layout/lnta_core.gds layout/merge_fingers.py $(wildcard circuits/lnta_core.sp circuits/lnta_match.sp circuits/lnta_follower.sp circuits/lnta_bank.sp circuits/lnta_gm_cell.sp)
-	signoff extract signoff/lnta_core.toml lnta_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/lnta_core.spice $@
+	sed '/^extracted = /d' signoff/lnta_core.toml > build/lnta_core_magic.toml
+	signoff extract build/lnta_core_magic.toml lnta_core
+	cp build/extracted/lnta_core.spice build/extracted/lnta_core.magic.spice
+	$(PYTHON) layout/merge_fingers.py build/extracted/lnta_core.magic.spice $@
 
 # The layout picture in doc/
 picture: layout

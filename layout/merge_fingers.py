@@ -48,18 +48,19 @@ def merge(lines):
             out.append(line)
             continue
         name, (drain, gate, source, bulk), model, params = device
-        if int(params.get("ng", "1")) != 1 or "m" in params:
-            raise ValueError(f"{name} is not a single finger")
+        if "m" in params:
+            raise ValueError(f"{name} has a multiplier")
+        count = int(params.get("ng", "1"))
         swap = drain > source
         if swap:
             drain, source = source, drain
-        rest = tuple((key, value) for key, value in params.items() if key not in ("w", "ad", "as", "pd", "ps"))
+        rest = tuple((key, value) for key, value in params.items() if key not in ("w", "ng", "ad", "as", "pd", "ps"))
         key = (model, drain, gate, source, bulk, rest)
         group = groups.setdefault(key, {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0, "slot": len(out)})
         if group["ng"] == 0:
             out.append(None)
         group["w"] += number(params["w"])
-        group["ng"] += 1
+        group["ng"] += count
         for geometry in ("ad", "as", "pd", "ps"):
             side = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}[geometry] if swap else geometry
             group[side] += number(params.get(geometry, "0"))

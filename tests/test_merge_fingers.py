@@ -16,6 +16,7 @@ X0 a g s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.2p ps=1.2u w=2u l=0.13u pre_lay
 X1 s g a vss sg13_lv_nmos ad=0.3p pd=2u as=0.38p ps=2.38u w=2u l=0.13u pre_layout=0 rfmode=1
 X2 a g s vss sg13_lv_nmos ad=0.38p pd=2.38u as=0.2p ps=1.2u w=2u l=0.13u pre_layout=0 rfmode=1
 X3 a h s vss sg13_lv_nmos ad=0.1p pd=1u as=0.1p ps=1u w=1u l=0.13u pre_layout=0
+X5 a h s vss sg13_lv_nmos ad=0.2p pd=2u as=0.1p ps=1u w=2u l=0.13u ng=2 pre_layout=0
 X4 b vdd cap_cmim l=10u w=10u
 Cw0 a vss 1.5e-15
 .ends
@@ -24,7 +25,7 @@ Cw0 a vss 1.5e-15
 
 def test_three_fingers_of_either_orientation_become_one_device():
     out, fingers, devices = merge_fingers.merge(FINGERS.splitlines(keepends=True))
-    assert (fingers, devices) == (4, 2)
+    assert (fingers, devices) == (6, 2)
     merged = [line for line in out if line.startswith("Xm") and " g " in line]
     assert len(merged) == 1
     fields = dict(field.split("=") for field in merged[0].split()[6:])
@@ -44,7 +45,7 @@ def test_other_lines_are_copied_unchanged():
 def test_devices_with_other_gates_or_parameters_stay_apart():
     out, _, devices = merge_fingers.merge(FINGERS.splitlines(keepends=True))
     assert devices == 2
-    assert any(" h " in line and "ng=1" in line for line in out if line.startswith("Xm"))
+    assert any(" h " in line and "w=3u ng=3" in line for line in out if line.startswith("Xm"))
 
 
 def test_a_garbled_parameter_fails(tmp_path):
