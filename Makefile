@@ -11,11 +11,11 @@ BLOCKS := $(wildcard benches/blocks/*.sp)
 .PHONY: main sim test pytest signoff layout extract picture blocks crossed clean
 
 # The main job: the whole circuit in the time domain at the typical corner
-main:
+main: extract
 	signoff sim $(CONFIG) tran --corner tt
 
 # One bench at one corner while designing
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest signoff

@@ -149,7 +149,9 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - Devices leave saturation: the cell PMOS at -18 mV at ss_hot, Mn1 at 26 mV.
      - serious
      - Cell cascodes 10 and 20 um a unit, cell PMOS 6 um, vcm at 0.48 VDD, vcm1 from a copy of
-       y, Mn1 cascode 72 um.
+       y. Every device is now in saturation, but the 50 mV target is not met: headroom.sp gives
+       33 mV at ss_cold and 25 mV at ss_hot (the cell and trim PMOS) and 24 mV at ff_hot (the
+       Mn1 cascode, now 48 um). Open, and listed in signoff/pending.
      - benches/blocks/headroom.sp prints the least margin of every signal-path device and its
        name; bias_core.sp prints the unit's and the stage's margins.
    * - 17
@@ -157,8 +159,10 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
        solutions per code.
      - serious
      - codes takes the offset from the AC's own operating point (``option keepopinfo``) and
-       steps the pins with alter. Every operating point still falls back to gmin stepping, so
-       the budget is not met yet.
+       steps the pins with alter, and the drawn core is simulated from its extraction with each
+       device's fingers merged (finger by finger it ran ten times slower). The extracted run
+       still takes 125 CPU minutes, because every operating point falls back to gmin stepping.
+       Not met.
      - The README records the CPU minutes of each bench of the whole run.
    * - 18
      - Code 0 has no stability figure, and the sign guard misread a loop at -90.05 deg.

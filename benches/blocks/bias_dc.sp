@@ -4,7 +4,7 @@
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
-xbias vbn vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
+xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
 
 * one bank gate net: rppd bias resistor and coupling cap
 .subckt gatenet bias

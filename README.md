@@ -19,7 +19,7 @@ spoil the match and the noise cancellation.
                                 |   | Mp1         |                                  t0..t7                    +-- 50 ohm -- AC ground
                                 +---+-------------+
  lnta_bias: constant-gm reference with start-up, unit and matching-stage replicas -> vbn vbp vcn vcp vcm1 vbm vcm vtail
- lnta_cmfb: one integrating DC loop per output with a two-sided trim <-> outp, outn
+ lnta_cmfb: one integrating DC loop per output, driving its bank's PMOS gate bias <-> outp, outn
 ```
 
 Code k (0 to 8) drives the thermometer pins t0 to t(k-1) high and enables k cells in each bank.
@@ -27,38 +27,66 @@ Code 0 turns both banks off while the matching stage, the bias and the loops sta
 
 ## Results
 
-All figures below are from the schematic (no layout is drawn yet), simulated by
-`signoff run signoff/goosteer.toml` on 2026-12-20 at commit 8572b6f, worst over the five corners
-and, for the codes rows, over 20 mismatch samples at each corner. The tt column of the codes rows
-is the worst of the 20 samples at tt. The extracted column waits for the drawn core.
+The schematic column comes from `signoff run signoff/goosteer.toml` on 2026-12-20 at commit
+9377b38, with every block as schematic. The extracted column comes from the same command at
+commit 9bc96d0, with lnta_core extracted from its layout (see Layout below)
+and lnta_bias and lnta_cmfb as schematics. Each figure is the worst over the five corners and,
+for the codes rows, over 20 mismatch samples at each corner; the tt column is the worst of the 20
+samples at tt, from the extracted run.
 
-| Row | Limit | tt | Worst (schematic) | Where | Extracted | Status |
+| Row | Limit | tt | Worst, schematic | Worst, extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|---|
-| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 11.78 | 9.36 | ss_hot | not drawn | met |
-| S11, codes 0 to 8 | at most -8 dB | -12.61 | -9.44 | ss_hot | not drawn | met |
-| Step error, 1.8 GHz | at most 1 dB | 2.00 | 2.64 | ss_cold, sample 4 | not drawn | missed |
-| Gain range G(8) - G(1) | at least 17 dB | 16.1 | 15.42 | ss_cold, sample 4 | not drawn | missed |
-| Output gain imbalance | at most 1 dB | 2.59 | 3.73 | ff_cold, sample 17 | not drawn | missed |
-| Output phase imbalance | at most 10 deg | 10.8 | 15.07 | ss_hot, sample 9 | not drawn | missed |
-| NF, code 8, 1.8 GHz | at most 4.5 dB | 3.91 | 4.77 | ss_hot | not drawn | missed |
-| NF stretch, typical | at most 3.5 dB | 3.91 | | tt | not drawn | missed (stretch) |
-| Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.32 | 11.38 | ss_hot | not drawn | met |
-| Supply power, code 8 | at most 14 mW | 11.71 | | tt | | met |
-| Output loop phase margin, codes 0 to 8 | at least 45 deg | 64.7 | 57.7 | ff_cold | not drawn | met |
-| Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | ff_cold | not drawn | met |
-| Start-up after a 100 us ramp | at most 10 us | 0 | 0 | every corner | not drawn | met (see below) |
-| Output offset from vcm (project row) | at most 30 mV | 352 | 397.5 | ff_cold, sample 17 | not drawn | missed |
+| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 12.28 | 9.42 | 9.97 | ss_hot | met |
+| S11, codes 0 to 8 | at most -8 dB | -12.11 | -8.77 | -9.23 | ss_hot | met |
+| Step error, 1.8 GHz | at most 1 dB | 0.76 | 0.77 | 0.79 | ss_cold, sample 10 | met |
+| Gain range G(8) - G(1) | at least 17 dB | 17.31 | 17.29 | 17.27 | ss_cold, sample 10 | met |
+| Output gain imbalance | at most 1 dB | 1.27 | 2.52 | 2.38 | ff_cold, sample 13 | missed, out of reach |
+| Output phase imbalance | at most 10 deg | 2.68 | 9.63 | 3.23 | ss_cold, sample 13 | met |
+| NF, code 8, 1.8 GHz | at most 4.5 dB | 3.64 | 4.42 | 4.44 | ss_hot | met |
+| NF stretch, typical | at most 3.5 dB | 3.64 | 3.62 | 3.64 | tt | missed (stretch) |
+| Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.57 | 11.33 | 11.64 | ss_hot | met |
+| Supply power, code 8 | at most 14 mW | 11.91 | 11.91 | 11.91 | tt | met |
+| Output loop phase margin, codes 0 to 8 | at least 45 deg | 69.4 | 63.0 | 63.4 | ff_cold | met |
+| Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | 1.010 | ff_cold | met |
+| Start-up after a 100 us ramp | at most 10 us | 0.52 | 2.94 | 2.95 | ss_hot | met |
+| Output offset from vcm (project row) | at most 30 mV | 14.2 | 17.5 | 20.0 | ff_cold, sample 17 | met |
 | IIP3, code 8 (model) | at least -10 dBm | | | | | model not built |
 | Model against transistors | at most 0.5 dB | | | | | model not built |
 
-The source follower and the matched Rf closed gain and S11 at every corner and brought NF at
-ss_hot from 5.13 to 4.77 dB. The codes rows are missed mostly through the output loops: the
-first cut's trim loops cannot hold the reworked cells under mismatch (67 of 100 samples more
-than 30 mV off vcm), and loops that drive each bank's PMOS gate bias, built and measured at tt,
-left the whole circuit without an operating point at ss_cold (doc/failures.md). In that run the
-start-up bench stopped at ss_cold with a timestep error 89 us into the ramp. Its maximum step
-went from 20 to 10 ns, and `scripts/blocksim benches/startup.sp` then printed ready_us = 0 at all
-five corners (run by hand after the sign-off run, not in it).
+Each output loop drives its bank's PMOS gate bias, so the loops hold every output within 20 mV
+of vcm under mismatch, and the step error, range and phase rows close. The output gain balance is
+the one transistor row still missed: abs(Av) times the follower's gain moves 2.4 dB from ff_cold
+to ss_hot, and three recorded attempts (doc/failures.md) did not hold it. The drawn core's wiring
+on outp (about 190 fF) works like a larger Ceq, which is why the phase balance is better extracted
+than as schematic. The planted An-from-x fault no longer runs (signoff/pending): its patch
+changes the schematic only, and the benches now simulate the drawn core.
+
+## Layout
+
+The core is drawn by layout/lnta_core.tcl, one Magic script that places the kit's device
+generators and wires them (`make layout` writes build/layout/lnta_core.gds). The 48 units stand in
+an array of eight columns by six rows with dummies at the row ends. Each column is one cell, five
+Ap units and one An unit, with the An units in the two middle rows alternating between columns,
+so both banks are centred on the array in both directions and the cells switched on first sit in
+the middle. The coupling caps stand beside the array with their bottom plates on the gates, the
+matching stage and follower sit over Cin, and outp and outn leave the array on metal 5 at the far
+edge. The core is 564 by 257 um.
+
+![lnta_core layout](doc/lnta_core.png)
+
+`signoff run signoff/lnta_core.toml` gives zero DRC errors, an LVS match (245 devices, 20 ports)
+and the planted layout fault (a column typed as the wrong cell) caught by LVS. Its gain row reads
+9.97 dB at ss_hot on the extracted core, but signoff holds it open while lnta_bias and lnta_cmfb
+have no layout. Extracted wiring adds up to about 5.0 pF; per net, x carries 88 fF, y 40 fF, yf
+32 fF, each Ap gate net about 123 fF, each An gate net about 47 fF, outp 193 fF and outn 45 fF.
+
+Magic extracts every finger of a multi-finger transistor as its own device, which made each
+bench about ten times slower and gave each lone RF finger the model's single-finger terms. `make
+extract` therefore merges each device's fingers back into one instance with ng fingers
+(layout/merge_fingers.py, tested in tests/test_merge_fingers.py) and keeps every wiring
+capacitance. Both configurations simulate that netlist through the cell's extracted key, and
+signoff checks it against the schematic. Only capacitance is extracted, so the resistance of the
+long gate and output straps is not in the figures.
 
 ## Using it
 
@@ -71,10 +99,12 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 
 While designing, `make sim BENCH=codes CORNER=ss_cold` runs one bench at one corner, and
 `make blocks CORNER=tt` runs the block benches in benches/blocks/ through scripts/blocksim. `make crossed` runs each block's shortest bench at the crossings of fast and slow
-transistors and passives outside sign-off and writes build/crossed/table.md.
+transistors and passives outside sign-off and writes build/crossed/table.md. `make layout` draws the
+core, `make extract` writes its merged extracted netlist, and `make picture` redraws doc/lnta_core.png.
 
 The project needs these tools of the machine image: `signoff` (the sign-off command), ngspice 45,
-the IHP SG13G2 kit under $PDK_ROOT, GNU make and Python 3.11. Only a last line of SIGNOFF PASS
+Magic, the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3.11 and the klayout Python module
+(in $PYTHON_EXE). Only a last line of SIGNOFF PASS
 from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
@@ -85,25 +115,28 @@ signoff/pending.
 | circuits/ | One block a file: lnta (top), lnta_core, lnta_match, lnta_follower, lnta_bank, lnta_gm_cell, lnta_bias, lnta_cmfb |
 | benches/ | The sign-off benches (band, codes, noise, tran, stab, startup) and fixture.sp (source, bond wire, pad, loads, code pins) |
 | benches/blocks/ | Block benches with ideal neighbours, run by scripts/blocksim; headroom.sp prints every signal-path device's margin over Vdsat |
-| signoff/ | goosteer.toml, the locked goosteer.limits.toml it includes, and pending |
+| layout/ | lnta_core.tcl (the Magic script of the core), merge_fingers.py, extblock.py (EXTBlock on rppd) and picture.py |
+| signoff/ | goosteer.toml and lnta_core.toml, the locked limits files they include, and pending |
 | tests/ | Known-answer tests of the benches' measurements, with the stand-in circuits in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design_review.rst (the review table) and failures.md (design failures, cause and fix) |
+| doc/ | design_review.rst (the review table), failures.md (design failures, cause and fix), crossed_corners.md and lnta_core.png |
 
 ## Bench run times
 
-Minutes of the whole run on the schematic at commit 8572b6f (one ngspice thread a run), from the
-file times of each run folder. signoff runs the corners and samples side by side, so the spec
-check of that run took 693 s on 8 cores. The whole run took 84 CPU minutes. Every operating
-point still falls back to gmin stepping, which is most of the codes bench's time, and the budget
-of 100 CPU minutes with the core extracted is not shown yet. The clean-clone CI run
-(`bash .ci/run` with an empty HOME) of commit b164f83 took about 15 minutes of wall time on 8
-cores, its spec check 515 s.
+Minutes of the extracted run at commit 9bc96d0 (one ngspice thread a run), from the file times
+of each run folder. signoff runs the corners and samples side by side, so the spec check took
+1085 s on 8 cores, and the whole run used 125 CPU minutes (the `time` of the command). The core's
+own configuration, signoff/lnta_core.toml, adds about 5.5 CPU minutes. That is over the 100 CPU
+minutes that the design review set for a run with the core extracted; the codes bench is most
+of it, since every operating point still falls back to gmin stepping. On a 2-core machine the
+two runs need about 65 minutes, inside CI's 120. The clean-clone CI run (`bash .ci/run` with an
+empty HOME) of commit b164f83 took about 15 minutes of wall time on 8 cores, before the core was
+drawn.
 
-| Bench | Runs | CPU minutes | Longest run |
+| Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| band | 5 | 2.4 | 0.6 |
-| codes | 100 | 44.4 | 0.7 |
+| band | 5 | 7.5 | 1.7 |
+| codes | 100 | 76.0 | 1.7 |
 | noise | 5 | 0.5 | 0.1 |
-| tran | 5 | 15.0 | 3.2 |
-| stab | 5 | 13.6 | 3.1 |
-| startup | 5 | 8.3 | 1.8 (at a 20 ns step; the 10 ns step now in the bench costs more) |
+| tran | 5 | 13.7 | 3.1 |
+| stab | 5 | 20.1 | 4.8 |
+| startup | 5 | 16.3 | 3.3 |

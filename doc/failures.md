@@ -184,3 +184,11 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   the time with the same figures at four corners but lost the start-up bench's operating point,
   so it is not used. The wrong solutions differ mainly in the internal NQS nodes of the rfmode=1
   devices, which are the likely cause; this is not confirmed.
+- **The An-from-x fault stopped running once the core was drawn.** Its patch rewires the An bank
+  in circuits/lnta_core.sp, but the benches now simulate the core's extraction, and signoff
+  refuses an extraction that no longer matches the patched schematic, so every faulted run
+  errors. The fault needs a matching patch of layout/lnta_core.tcl and is listed in
+  signoff/pending until it has one.
+- **bias_dc.sp errored at every corner.** It still instantiated lnta_bias without its vbp port.
+  Found by the crossed-corner run and mended.
+
