@@ -200,9 +200,12 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
    * - 23
      - A zero at 300 kHz cannot hold 60 deg over C_acgnd of 10 to 40 pF.
      - serious
-     - The gate-bias loops cross at 0.2 to 0.9 MHz over codes and corners, with the zero near
-       85 kHz (Ap) and 115 kHz (An). The least margin is about 61 deg, the Ap loop at code 1 and
-       ff_cold. benches/blocks/cmfb_loop.sp sweeps C_acgnd of 10 to 40 pF on a stand-in.
+     - The gate-bias loops cross at about 0.07 MHz (ss_hot) to 0.9 MHz (ff_cold) over codes
+       and corners, with the zero near 85 kHz (Ap) and 115 kHz (An). The least margin in the
+       whole run is 63 deg, the Ap loop at code 1 and ff_cold. benches/blocks/cmfb_loop.sp, with
+       the banks' sense nodes on an ideal AC ground and C_acgnd of 10 to 40 pF, gives 53 deg at
+       tt and 52 deg at ff_cold, both at code 0 (the trim alone) with 40 pF, short of the plan's
+       60 deg there.
      - ``stab.cmfb_pm_deg``.
    * - 24
      - At code 0 a bank loop has no plant and its integrator runs to a rail.

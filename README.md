@@ -129,8 +129,8 @@ own configuration, signoff/lnta_core.toml, adds about 5.5 CPU minutes. That is o
 minutes that the design review set for a run with the core extracted; the codes bench is most
 of it, since every operating point still falls back to gmin stepping. On a 2-core machine the
 two runs need about 65 minutes, inside CI's 120. The clean-clone CI run (`bash .ci/run` with an
-empty HOME) of commit b164f83 took about 15 minutes of wall time on 8 cores, before the core was
-drawn.
+empty HOME) of commit 357424e took 18.7 minutes of wall time on 8 cores and 115 CPU minutes,
+pytest, layout and extraction included.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
