@@ -14,6 +14,6 @@ xan yf outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpn vcn vcp vdd vss lnta_bank units=1
 
 * Ceq gives outp the lag of y and of the follower, less a few degrees kept
 * on the side that helps the noise cancellation
-xceq outp vss cap_cmim w=25.2u l=25.2u ; 0.95 pF
+xceq outp vss cap_cmim w=22u l=22u ; 0.73 pF, set with the extracted outp wiring (about 190 fF)
 
 .ends

@@ -28,7 +28,7 @@ set vias 20
 
 # MIM sides (square), bypass caps per unit count
 set cin_side  57.75     ;# xcin, 20 pF drawn as four (m=4)
-set ceq_side  25.2
+set ceq_side  22
 set cc_side   26        ;# follower coupling
 set cp_side   32        ;# Mp1 gate coupling
 set ccap_side [expr {sqrt(5*640+275)}]
@@ -611,7 +611,7 @@ up6 $xt $yt
 r metal2 131 [expr {$yb-0.15}] 135 [expr {$base+0.5}]
 
 # Ceq on outp, its bottom plate down to the vss track
-cap 302.2 14.2 $ceq_side
+cap 300.6 12.6 $ceq_side
 r metal6 285 13 291 15
 up6 286 14
 r metal5 301.2 -0.5 303.2 1.5

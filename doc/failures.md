@@ -156,6 +156,12 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   one routing channel, about 680 by 200 um. Extracted, outp carries about 380 fF, the Ap gate
   nets 130 and 174 fF and x 160 fF (ground and coupling), against the 20 to 50 fF that the
   schematic estimated. A redraw as a two-dimensional array is the next step.
+- **Ceq set for the schematic's outp.** The extracted outp carries about 190 fF of wiring,
+  which acts as more Ceq, so the extracted core's phase lead at ss_hot fell from 9.6 to about
+  0 deg while NF and gain paid for the extra delay. Ceq went from 0.95 to 0.73 pF, which gave
+  10.39 dB of gain and 4.27 dB of NF at ss_hot (extracted, `signoff sim`), with the phase at
+  most 6.5 deg over 20 samples at ss_hot. The gain balance at ss_hot moved from about 2.1 to
+  2.8 dB, on a row already out of reach.
 - **Finger-by-finger extraction ran ten times slower.** Magic extracts every finger of a
   multi-finger device as a device of its own (940 instead of 196 transistors in the core), so a
   band run took 280 to 980 s and a codes sample about 450 s, and each lone rfmode=1 finger
