@@ -28,25 +28,25 @@ Code 0 turns both banks off while the matching stage, the bias and the loops sta
 ## Results
 
 The schematic column comes from `signoff run signoff/goosteer.toml` on 2026-12-20 at commit
-9377b38, with every block as schematic. The extracted column comes from the same command at
-commit 9bc96d0, with lnta_core extracted from its layout (see Layout below)
-and lnta_bias and lnta_cmfb as schematics. Each figure is the worst over the five corners and,
-for the codes rows, over 20 mismatch samples at each corner; the tt column is the worst of the 20
-samples at tt, from the extracted run.
+9377b38, with every block as schematic and Ceq at 0.95 pF. The extracted column comes from the
+clean-clone CI run (`bash .ci/run`) of commit 1d0f415 on 2026-12-20, with lnta_core extracted from
+its layout (see Layout below), Ceq at 0.73 pF, and lnta_bias and lnta_cmfb as schematics. Each
+figure is the worst over the five corners and, for the codes rows, over 20 mismatch samples at
+each corner; the tt column is the worst of the 20 samples at tt, from the extracted run.
 
 | Row | Limit | tt | Worst, schematic | Worst, extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|---|
-| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 12.28 | 9.42 | 9.97 | ss_hot | met |
-| S11, codes 0 to 8 | at most -8 dB | -12.11 | -8.77 | -9.23 | ss_hot | met |
-| Step error, 1.8 GHz | at most 1 dB | 0.76 | 0.77 | 0.79 | ss_cold, sample 10 | met |
-| Gain range G(8) - G(1) | at least 17 dB | 17.31 | 17.29 | 17.27 | ss_cold, sample 10 | met |
-| Output gain imbalance | at most 1 dB | 1.27 | 2.52 | 2.38 | ff_cold, sample 13 | missed, out of reach |
-| Output phase imbalance | at most 10 deg | 2.68 | 9.63 | 3.23 | ss_cold, sample 13 | met |
-| NF, code 8, 1.8 GHz | at most 4.5 dB | 3.64 | 4.42 | 4.44 | ss_hot | met |
-| NF stretch, typical | at most 3.5 dB | 3.64 | 3.62 | 3.64 | tt | missed (stretch) |
-| Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.57 | 11.33 | 11.64 | ss_hot | met |
+| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 12.61 | 9.42 | 10.39 | ss_hot | met |
+| S11, codes 0 to 8 | at most -8 dB | -12.08 | -8.77 | -9.23 | ss_hot | met |
+| Step error, 1.8 GHz | at most 1 dB | 0.77 | 0.77 | 0.81 | ss_cold, sample 10 | met |
+| Gain range G(8) - G(1) | at least 17 dB | 17.29 | 17.29 | 17.25 | ss_cold, sample 10 | met |
+| Output gain imbalance | at most 1 dB | 1.13 | 2.52 | 2.82 | ss_hot, sample 3 | missed, out of reach |
+| Output phase imbalance | at most 10 deg | 5.26 | 9.63 | 6.49 | ss_hot, sample 8 | met |
+| NF, code 8, 1.8 GHz | at most 4.5 dB | 3.49 | 4.42 | 4.27 | ss_hot | met |
+| NF stretch, typical | at most 3.5 dB | 3.49 | 3.62 | 3.49 | tt | met (stretch) |
+| Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.83 | 11.33 | 11.98 | ss_hot | met |
 | Supply power, code 8 | at most 14 mW | 11.91 | 11.91 | 11.91 | tt | met |
-| Output loop phase margin, codes 0 to 8 | at least 45 deg | 69.4 | 63.0 | 63.4 | ff_cold | met |
+| Output loop phase margin, codes 0 to 8 | at least 45 deg | 69.7 | 63.0 | 63.4 | ff_cold | met |
 | Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | 1.010 | ff_cold | met |
 | Start-up after a 100 us ramp | at most 10 us | 0.52 | 2.94 | 2.95 | ss_hot | met |
 | Output offset from vcm (project row) | at most 30 mV | 14.2 | 17.5 | 20.0 | ff_cold, sample 17 | met |
@@ -55,11 +55,12 @@ samples at tt, from the extracted run.
 
 Each output loop drives its bank's PMOS gate bias, so the loops hold every output within 20 mV
 of vcm under mismatch, and the step error, range and phase rows close. The output gain balance is
-the one transistor row still missed: abs(Av) times the follower's gain moves 2.4 dB from ff_cold
-to ss_hot, and three recorded attempts (doc/failures.md) did not hold it. The drawn core's wiring
-on outp (about 190 fF) works like a larger Ceq, which is why the phase balance is better extracted
-than as schematic. The planted An-from-x fault no longer runs (signoff/pending): its patch
-changes the schematic only, and the benches now simulate the drawn core.
+the one transistor row still missed: abs(Av) times the follower's gain moves about 2.4 dB from
+ff_cold to ss_hot, and three recorded attempts (doc/failures.md) did not hold it. The drawn core's
+wiring on outp (about 190 fF) works like a larger Ceq, so Ceq was cut from 0.95 to 0.73 pF once
+the core was drawn, which gave gain and NF back at ss_hot. The planted An-from-x fault no longer
+runs (signoff/pending): its patch changes the schematic only, and the benches now simulate the
+drawn core.
 
 ## Layout
 
@@ -76,8 +77,8 @@ edge. The core is 564 by 257 um.
 
 `signoff run signoff/lnta_core.toml` gives zero DRC errors, an LVS match (245 devices, 20 ports)
 and the planted layout fault (a column typed as the wrong cell) caught by LVS. Its gain row reads
-9.97 dB at ss_hot on the extracted core, but signoff holds it open while lnta_bias and lnta_cmfb
-have no layout. Extracted wiring adds up to about 5.0 pF; per net, x carries 88 fF, y 40 fF, yf
+10.39 dB at ss_hot on the extracted core (CI run of 1d0f415), but signoff holds it open while
+lnta_bias and lnta_cmfb have no layout. Extracted wiring adds up to about 5.0 pF; per net, x carries 88 fF, y 40 fF, yf
 32 fF, each Ap gate net about 123 fF, each An gate net about 47 fF, outp 193 fF and outn 45 fF.
 
 Magic extracts every finger of a multi-finger transistor as its own device, which made each
@@ -129,7 +130,7 @@ own configuration, signoff/lnta_core.toml, adds about 5.5 CPU minutes. That is o
 minutes that the design review set for a run with the core extracted; the codes bench is most
 of it, since every operating point still falls back to gmin stepping. On a 2-core machine the
 two runs need about 65 minutes, inside CI's 120. The clean-clone CI run (`bash .ci/run` with an
-empty HOME) of commit 357424e took 18.7 minutes of wall time on 8 cores and 115 CPU minutes,
+empty HOME) of commit 1d0f415 took 16.6 minutes of wall time on 8 cores and 115 CPU minutes,
 pytest, layout and extraction included.
 
 | Bench | Runs | Minutes | Longest run |
