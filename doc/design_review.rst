@@ -130,7 +130,7 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - A source follower (circuits/lnta_follower.sp) with a resistor sink takes the An bank off
        y, Rf is 400 ohm so that abs(Av) times the follower's gain matches the five-unit ratio,
        and the Mn1 cascode is 48 um to keep y light. The stage runs near 1.8 mA at tt. NF at
-       ss_hot is 4.42 dB and S11 -8.77 dB. Balance over corners is out of reach (see
+       ss_hot is 4.42 dB and S11 -8.77 dB (schematic, sign-off run of 9377b38). Balance over corners is out of reach (see
        doc/failures.md).
      - benches/blocks/bias_core.sp prints abs(y/x), the y lag, the follower's gain, balance,
        gain and S11 at each corner; ``band``, ``noise`` and ``codes`` rows.
@@ -202,9 +202,9 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - serious
      - The gate-bias loops cross at about 0.07 MHz (ss_hot) to 0.9 MHz (ff_cold) over codes
        and corners, with the zero near 85 kHz (Ap) and 115 kHz (An). The least margin in the
-       whole run is 63 deg, the Ap loop at code 1 and ff_cold. benches/blocks/cmfb_loop.sp, with
+       whole run is 63 deg (extracted, CI run of 1d0f415), the Ap loop at code 1 and ff_cold. benches/blocks/cmfb_loop.sp, with
        the banks' sense nodes on an ideal AC ground and C_acgnd of 10 to 40 pF, gives 53 deg at
-       tt and 52 deg at ff_cold, both at code 0 (the trim alone) with 40 pF, short of the plan's
+       tt and 52 deg at ff_cold (schematic, blocksim), both at code 0 (the trim alone) with 40 pF, short of the plan's
        60 deg there.
      - ``stab.cmfb_pm_deg``.
    * - 24

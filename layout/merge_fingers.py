@@ -56,9 +56,10 @@ def merge(lines):
             drain, source = source, drain
         rest = tuple((key, value) for key, value in params.items() if key not in ("w", "ng", "ad", "as", "pd", "ps"))
         key = (model, drain, gate, source, bulk, rest)
-        group = groups.setdefault(key, {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0, "slot": len(out)})
-        if group["ng"] == 0:
+        if key not in groups:
+            groups[key] = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0, "slot": len(out)}
             out.append(None)
+        group = groups[key]
         group["w"] += number(params["w"])
         group["ng"] += count
         for geometry in ("ad", "as", "pd", "ps"):

@@ -52,7 +52,8 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   now a 175 ohm rppd, whose noise current is about a fifth of the transistor's, and the follower
   is 48 um at 2.6 mA (tt). The resistor's lower follower gain moved the balance toward outp, so
   Rf went from 365 to 400 ohm. With the Mn1 cascode cut from 72 to 48 um, which took 4 deg off
-  the y lag at ss_hot, NF at ss_hot fell to 4.42 dB at S11 -8.77 dB.
+  the y lag at ss_hot, NF at ss_hot fell to 4.42 dB at S11 -8.77 dB (schematic, sign-off
+  run of 9377b38).
 - **Ceq cannot buy phase balance.** At ss_hot, Ceq of 1.0, 1.15 and 1.3 pF gave a phase lead of
   12.4, 10.3 and 8.4 deg on outp, but NF of 4.75, 4.87 and 4.98 dB and gain of 9.41, 9.20 and
   8.99 dB, because the noise wants less delay on outp than the signal. The lead was cut at the
@@ -66,6 +67,12 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
 - **Shunt resistance at y did not pay.** An AC-coupled resistor from y cut the y lag from 29 to
   19 degrees, but abs(Av) fell with it, and restoring it with more current cost S11 (-8.4 dB at
   1.5 kohm, ss_hot) for 0.05 dB of NF.
+
+- **Headroom short of 50 mV (open).** headroom.sp gives 33 mV at ss_cold and 25 mV at ss_hot for
+  the cell and trim PMOS, and 24 mV at ff_hot for the Mn1 cascode (schematic, blocksim at
+  1d0f415), down to 4.8 mV at the crossed corners. The PMOS half of the stack runs near 0.25 V of
+  Vdsat at 1.08 V with both cascodes, and narrowing the Mn1 cascode to 48 um for the y lag took
+  margin at ff_hot. Every device stays in saturation and every row is met; no fix is made yet.
 
 ## Bias
 
@@ -122,6 +129,10 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   10 uA from the vbn replica, and the replica's drains at vbp rather than at the outputs added
   66 uA of systematic error. The vbp replica is now a third of a unit with both cascodes,
   diode-connected through its PMOS cascode.
+- **Code 0 with a 40 pF AC ground short of 60 deg (open).** cmfb_loop.sp, with the banks' sense
+  nodes on an ideal AC ground, gives 53 deg at tt and 52 deg at ff_cold at code 0 (the third-of-
+  a-unit trim alone) with 40 pF (schematic, blocksim at 1d0f415). The trim's small gm puts the
+  crossover near the zero. The row of 45 deg is met; the plan's 60 deg is not.
 - **Loops that drive the bank gate bias left no DC solution at ss_cold.** The weak-inversion
   loops (0.3 uS, 1/32 mirrors) were blamed, but the cascoded constant-gm core changed in the same
   commit. With the plain core back, the same loops solve at every corner, and the integrators now
