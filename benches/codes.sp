@@ -10,8 +10,10 @@ xdut pad outp outn t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 lnta
 xloadp outp 0 output_load
 xloadn outn 0 output_load
 xpins t0 t1 t2 t3 t4 t5 t6 t7 0 code_pins
+.include $ROOT/benches/warm_start.sp
 
-* Gain of each code first, code 8 last, then the figures against code 8.
+* Gain of each code first, code 8 last, then the figures against code 8. The warm start
+* has solved code 8 once, so each code's operating point below starts from its loop nodes.
 * keepopinfo leaves the AC's own operating point in plot op1, so the offset costs no second
 * DC solution. The pins are stepped with alter, because a reset would parse the circuit again.
 .control

@@ -2,8 +2,8 @@
 .include $ROOT/benches/fixture.sp
 .include $ROOT/benches/lnta_netlist.sp
 
-* The blocks are wired as in lnta. The input loop is measured with a 0 V probe and an AC
-* current injected at the pad: the place joins two one-ports, so with I injected into the
+* lnta is placed whole, and the kill capacitors reach its gate-bias nodes by name. The input
+* loop is measured with a 0 V probe and an AC current injected at the pad: the place joins two one-ports, so with I injected into the
 * node and i flowing into the probed side, T = i/(I - i), and 1 + T = I/(I - i).
 * Each output loop runs through its output and its bank's gate bias, and at code 0 also
 * through the trim cell inside lnta_cmfb, so no wire outside the block breaks it. It is
@@ -15,36 +15,31 @@ vsource emf 0 dc 0
 xsource emf port pad 0 source_network
 vprobe_in pad in 0
 iinject_in 0 pad dc 0 ac 0
-xcore in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vbn vgpp vgpn vcn vcp vcm1 vbm vdd 0 lnta_core
-xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
-xcmfb outp outn vgpp vgpn vbp vbn vcn vcp vcm vtail vdd 0 lnta_cmfb
+xdut in outp outn t0 t1 t2 t3 t4 t5 t6 t7 vdd 0 lnta
 iinject_p 0 outp dc 0 ac 0
 iinject_n 0 outn dc 0 ac 0
-ckill_p vgpp vdd 1e-18
-ckill_n vgpn vdd 1e-18
+ckill_p xdut.vgpp vdd 1e-18
+ckill_n xdut.vgpn vdd 1e-18
 xloadp outp 0 output_load
 xloadn outn 0 output_load
 xpins t0 t1 t2 t3 t4 t5 t6 t7 0 code_pins
-xwire_vbn vbn 0 cparasitic c=10f
-xwire_vbp vbp 0 cparasitic c=10f
-xwire_vgpp vgpp 0 cparasitic c=10f
-xwire_vgpn vgpn 0 cparasitic c=10f
-xwire_vcn vcn 0 cparasitic c=10f
-xwire_vcp vcp 0 cparasitic c=10f
-xwire_vcm1 vcm1 0 cparasitic c=5f
-xwire_vbm vbm 0 cparasitic c=5f
-xwire_vcm vcm 0 cparasitic c=5f
-xwire_vtail vtail 0 cparasitic c=5f
+.include $ROOT/benches/warm_start.sp
 
 .control
-* Output loops, codes 0 to 8: phase margin at the last fall of |T| through 1, taken between
-* the two nearest points. The loop feeds back negatively when its phase at the lowest
-* frequency lies between -135 and 45 degrees: about 0 for a proportional loop and -90 for an
-* integrating one, which may sit a hair past -90 with its real part below zero.
+* For each code, with the pins stepped by alter (the warm start has solved code 8):
+* Output loops: phase margin at the last fall of |T| through 1, taken between the two
+* nearest points. The loop feeds back negatively when its phase at the lowest frequency lies
+* between -135 and 45 degrees: about 0 for a proportional loop and -90 for an integrating
+* one, which may sit a hair past -90 with its real part below zero.
+* Input loop: least |1 + T| from 10 MHz to 30 GHz.
+let supply = @vsupply[dc]
 set worst_pm = 1000
+set worst_margin = 1000
 foreach k 0 1 2 3 4 5 6 7 8
-  alterparam code=$k
-  reset
+  foreach pin 0 1 2 3 4 5 6 7
+    let level = supply*($k gt $pin)
+    alter v.xpins.vpin$pin dc = $&level
+  end
   foreach side p n
     alter iinject_p acmag = 0
     alter iinject_n acmag = 0
@@ -83,22 +78,19 @@ foreach k 0 1 2 3 4 5 6 7 8
     end
     destroy all
   end
-end
-echo "cmfb_pm_deg = $worst_pm"
-
-* Input loop: least |1 + T| from 10 MHz to 30 GHz over codes 0 to 8
-set worst_margin = 1000
-foreach k 0 1 2 3 4 5 6 7 8
-  alterparam code=$k
-  reset
+  alter iinject_p acmag = 0
+  alter iinject_n acmag = 0
   alter iinject_in acmag = 1
   ac dec 50 1e7 3e10
   let difference = mag(1/(1 - i(vprobe_in)))
   let least = vecmin(difference)
+  echo "match_margin_code$k = $&least"
   if least < $worst_margin
     set worst_margin = "$&least"
   end
+  alter iinject_in acmag = 0
   destroy all
 end
+echo "cmfb_pm_deg = $worst_pm"
 echo "match_margin = $worst_margin"
 .endc

@@ -6,6 +6,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ".include $ROOT/benches/lnta_netlist.sp"
+# The warm start names nodes inside lnta_bias and lnta_cmfb that the stand-ins do not have;
+# it only speeds the operating points up, so the stand-in runs leave it out.
+WARM_START = ".include $ROOT/benches/warm_start.sp"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
@@ -20,6 +23,7 @@ def run(bench, name, params, netlist=None, replace=None, corner="tt"):
         if old not in deck:
             raise BenchFailed(f"{bench}.sp has no line {old!r} to replace")
         deck = deck.replace(old, new)
+    deck = deck.replace(WARM_START, "")
     if NETLIST not in deck:
         raise BenchFailed(f"{bench}.sp does not include the circuit through {NETLIST}")
     cases = ROOT / "tests" / "cases"

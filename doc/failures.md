@@ -195,17 +195,34 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   because reset drops the option. The pins are stepped with alter, and the offset is guarded so
   that a missing operating point gives no figure.
 - **Every operating point falls back to gmin stepping.** Direct Newton does not converge on the
-  whole circuit at any corner, even with 1000 iterations. Node sets taken from the tt solution
-  made the codes bench ten times faster at tt but did nothing at the other corners, and a
-  transient operating point left the loops unsettled (offsets of 350 mV). `gminsteps=3` halved
-  the time with the same figures at four corners but lost the start-up bench's operating point,
-  so it is not used. The wrong solutions differ mainly in the internal NQS nodes of the rfmode=1
-  devices, which are the likely cause; this is not confirmed.
-- **The An-from-x fault stopped running once the core was drawn.** Its patch rewires the An bank
-  in circuits/lnta_core.sp, but the benches now simulate the core's extraction, and signoff
+  whole circuit at any corner, even with 1000 iterations (it runs into NaN). Node sets taken
+  from the tt solution made the codes bench ten times faster at tt but did nothing at the other
+  corners, and a transient operating point left the loops unsettled (offsets of 350 mV).
+  `gminsteps=3` halved the time with the same figures at four corners but lost the start-up
+  bench's operating point, so it is not used. The NQS nodes of the rfmode=1 devices, once the
+  suspect, are not the cause: with rfmode=0 the codes bench still stepped gmin at every code.
+  Cut apart at tt (schematic), the core with ideal bias lines solves in 39 iterations, the bias
+  block alone in 78, the core with the bias block driving only vbn in 77, or everything but vbn
+  in 91; the core with the whole bias block needs gmin stepping. Fix, in the benches that solve
+  many operating points (codes, stab): benches/warm_start.sp solves one operating point from
+  scratch and hands every node outside the core on as nodesets at the values found, to six
+  digits (rounded to a millivolt they fell back to gmin stepping at ss_cold). Later operating
+  points converge in 15 to 70 iterations. A codes sample at ss_cold went from about 40 to 11 s
+  and a stab run from 4 min to under 1 min, with the same figures (the codes rows over 100
+  samples agree to within 0.0003 dB; stab agrees to the last printed digit at tt and ss_cold).
+  The first set of 34 loop nodes left 4 of 20 samples at ss_cold stepping gmin; the bias
+  block's own nodes were needed too.
+- **A second operating point.** With source stepping instead of gmin stepping, the codes bench
+  at ss_cold (sample 3) found the outputs 30 to 50 mV above vcm at every code, with the gate
+  biases within a millivolt of the usual solution. The start-up transient does not end there
+  and the benches keep gmin stepping, so it is only recorded; its cause was not looked for.
+- **The An-from-x fault stopped running once the core was drawn.** Its patch rewired the An bank
+  in circuits/lnta_core.sp only, but the benches simulate the core's extraction, and signoff
   refuses an extraction that no longer matches the patched schematic, so every faulted run
-  errors. The fault needs a matching patch of layout/lnta_core.tcl and is listed in
-  signoff/pending until it has one.
+  errored. The patch now also ends the follower's TopMetal1 strap after Rs and joins the An
+  coupling caps' top plates to the Ap caps' (x) on TopMetal1, and the fault's build remakes the
+  extraction. Patched, the layout is DRC clean and matches the patched schematic, and the band
+  bench reads 4.17 dB at tt.
 - **bias_dc.sp errored at every corner.** It still instantiated lnta_bias without its vbp port.
   Found by the crossed-corner run and mended.
 
