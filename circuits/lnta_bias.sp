@@ -44,11 +44,11 @@ xmsp stack_pdrain vbp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; a third of th
 * overdrive of the unit devices. The long diode beside it clamps the foot when fast or hot.
 xmcnp vcn vpg vdd vdd sg13_lv_pmos w=3u l=1u ng=2       ; 0.375 of a core branch, a quarter unit
 xmcnd vcn vcn vcn_foot vss sg13_lv_nmos w=2.5u l=0.13u ng=1  ; one finger of the unit cascode at the unit density
-xrcn vcn_foot vss vss rppd w=0.5u l=26u b=0                ; input NMOS drain level
+xrcn vcn_foot vss vss rppd w=0.5u l=32u b=0                ; input NMOS drain level, about 70 mV over its Vdsat at ss_hot with 100 mV left to the cascode
 xmcnl vcn_foot vcn_foot vss vss sg13_lv_nmos w=2u l=1u ng=1       ; clamp
 
 * PMOS cascode gate, 25 uA
-xrcp vdd vcp_head vss rppd w=0.5u l=30u b=0                ; input PMOS drain level
+xrcp vdd vcp_head vss rppd w=0.5u l=37u b=0                ; input PMOS drain level, about 60 mV over its Vdsat at ss_hot with 80 mV left to the cascode
 xmcpl vcp_head vcp_head vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4   ; clamp
 xmcpd vcp vcp vcp_head vdd sg13_lv_pmos w=5u l=0.13u ng=1    ; one finger of the unit PMOS cascode at the unit density
 xmcps vcp vn_long vss vss sg13_lv_nmos w=3u l=1u ng=2       ; 0.75 master branch, a quarter unit
