@@ -149,9 +149,12 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - Devices leave saturation: the cell PMOS at -18 mV at ss_hot, Mn1 at 26 mV.
      - serious
      - Cell cascodes 10 and 20 um a unit, cell PMOS 6 um, vcm at 0.48 VDD, vcm1 from a copy of
-       y. Every device is now in saturation, but the 50 mV target is not met: headroom.sp gives
-       33 mV at ss_cold and 25 mV at ss_hot (the cell and trim PMOS) and 24 mV at ff_hot (the
-       Mn1 cascode, now 48 um). Open, and listed in signoff/pending.
+       y, and the cascode gate levels set so that the cell's input devices get 60 to 70 mV over
+       Vdsat at ss_hot (xrcn 32 um, xrcp 37 um; they had 42 and 26 mV). headroom.sp (schematic)
+       now gives at least 59 mV at tt, ss_cold, ss_hot and ff_cold, but 24 mV at ff_hot for the
+       Mn1 cascode: y sits at Mn1's Vgs, since Rf carries no DC, and at ff_hot Mn1 and its
+       cascode share 78 mV of margin. Three recorded attempts (doc/failures.md) did not close
+       it; open, and listed in signoff/pending.
      - benches/blocks/headroom.sp prints the least margin of every signal-path device and its
        name; bias_core.sp prints the unit's and the stage's margins.
    * - 17
@@ -160,9 +163,11 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - serious
      - codes takes the offset from the AC's own operating point (``option keepopinfo``) and
        steps the pins with alter, and the drawn core is simulated from its extraction with each
-       device's fingers merged (finger by finger it ran ten times slower). The extracted run
-       still takes 125 CPU minutes, because every operating point falls back to gmin stepping.
-       Not met.
+       device's fingers merged (finger by finger it ran ten times slower). Every operating point
+       of the whole circuit needs gmin stepping from scratch, so codes and stab include
+       benches/warm_start.sp, which solves one operating point and hands the nodes outside the
+       core on as nodesets; stab steps the pins with alter instead of a reset. The whole run with
+       the core extracted went from 125 to about 60 CPU minutes (see the README). Met.
      - The README records the CPU minutes of each bench of the whole run.
    * - 18
      - Code 0 has no stability figure, and the sign guard misread a loop at -90.05 deg.

@@ -28,39 +28,41 @@ Code 0 turns both banks off while the matching stage, the bias and the loops sta
 ## Results
 
 The schematic column comes from `signoff run signoff/goosteer.toml` on 2026-12-20 at commit
-9377b38, with every block as schematic and Ceq at 0.95 pF. The extracted column comes from the
-clean-clone CI run (`bash .ci/run`) of commit 1d0f415 on 2026-12-20, with lnta_core extracted from
-its layout (see Layout below), Ceq at 0.73 pF, and lnta_bias and lnta_cmfb as schematics. Each
-figure is the worst over the five corners and, for the codes rows, over 20 mismatch samples at
-each corner; the tt column is the worst of the 20 samples at tt, from the extracted run.
+9377b38, with every block as schematic, Ceq at 0.95 pF and the earlier cascode gate levels. The
+extracted column and the tt column come from `signoff run signoff/goosteer.toml` on 2026-12-20 at
+commit 34cbf8f, with lnta_core extracted from its layout (see Layout below), Ceq at 0.73 pF, and
+lnta_bias and lnta_cmfb as schematics. Each figure is the worst over the five corners and, for the
+codes rows, over 20 mismatch samples at each corner; the tt column is the worst of the 20 samples
+at tt.
 
 | Row | Limit | tt | Worst, schematic | Worst, extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|---|
-| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 12.61 | 9.42 | 10.39 | ss_hot | met |
-| S11, codes 0 to 8 | at most -8 dB | -12.08 | -8.77 | -9.23 | ss_hot | met |
-| Step error, 1.8 GHz | at most 1 dB | 0.77 | 0.77 | 0.81 | ss_cold, sample 10 | met |
-| Gain range G(8) - G(1) | at least 17 dB | 17.29 | 17.29 | 17.25 | ss_cold, sample 10 | met |
-| Output gain imbalance | at most 1 dB | 1.13 | 2.52 | 2.82 | ss_hot, sample 3 | missed, out of reach |
-| Output phase imbalance | at most 10 deg | 5.26 | 9.63 | 6.49 | ss_hot, sample 8 | met |
-| NF, code 8, 1.8 GHz | at most 4.5 dB | 3.49 | 4.42 | 4.27 | ss_hot | met |
-| NF stretch, typical | at most 3.5 dB | 3.49 | 3.62 | 3.49 | tt | met (stretch) |
-| Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.83 | 11.33 | 11.98 | ss_hot | met |
-| Supply power, code 8 | at most 14 mW | 11.91 | 11.91 | 11.91 | tt | met |
-| Output loop phase margin, codes 0 to 8 | at least 45 deg | 69.7 | 63.0 | 63.4 | ff_cold | met |
+| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 12.69 | 9.42 | 10.54 | ss_hot | met |
+| S11, codes 0 to 8 | at most -8 dB | -12.10 | -8.77 | -9.26 | ss_hot | met |
+| Step error, 1.8 GHz | at most 1 dB | 0.81 | 0.77 | 0.85 | ss_cold, sample 10 | met |
+| Gain range G(8) - G(1) | at least 17 dB | 17.25 | 17.29 | 17.21 | ss_cold, sample 10 | met |
+| Output gain imbalance | at most 1 dB | 1.12 | 2.52 | 2.80 | ss_hot, sample 3 | missed, out of reach |
+| Output phase imbalance | at most 10 deg | 5.14 | 9.63 | 6.35 | ss_hot, sample 8 | met |
+| NF, code 8, 1.8 GHz | at most 4.5 dB | 3.48 | 4.42 | 4.23 | ss_hot | met |
+| NF stretch, typical | at most 3.5 dB | 3.48 | 3.62 | 3.48 | tt | met (stretch) |
+| Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.92 | 11.33 | 12.15 | ss_hot | met |
+| Supply power, code 8 | at most 14 mW | 11.92 | 11.91 | 11.92 | tt | met |
+| Output loop phase margin, codes 0 to 8 | at least 45 deg | 69.2 | 63.0 | 62.7 | ff_cold | met |
 | Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | 1.010 | ff_cold | met |
-| Start-up after a 100 us ramp | at most 10 us | 0.52 | 2.94 | 2.95 | ss_hot | met |
-| Output offset from vcm (project row) | at most 30 mV | 14.2 | 17.5 | 20.0 | ff_cold, sample 17 | met |
+| Start-up after a 100 us ramp | at most 10 us | 0.52 | 2.94 | 2.54 | ss_hot | met |
+| Output offset from vcm (project row) | at most 30 mV | 13.9 | 17.5 | 20.2 | ff_cold, sample 17 | met |
 | IIP3, code 8 (model) | at least -10 dBm | | | | | model not built |
 | Model against transistors | at most 0.5 dB | | | | | model not built |
 
-Each output loop drives its bank's PMOS gate bias, so the loops hold every output within 20 mV
+Each output loop drives its bank's PMOS gate bias, so the loops hold every output within 21 mV
 of vcm under mismatch, and the step error, range and phase rows close. The output gain balance is
 the one transistor row still missed: abs(Av) times the follower's gain moves about 2.4 dB from
 ff_cold to ss_hot, and three recorded attempts (doc/failures.md) did not hold it. The drawn core's
 wiring on outp (about 190 fF) works like a larger Ceq, so Ceq was cut from 0.95 to 0.73 pF once
-the core was drawn, which gave gain and NF back at ss_hot. The planted An-from-x fault no longer
-runs (signoff/pending): its patch changes the schematic only, and the benches now simulate the
-drawn core.
+the core was drawn, which gave gain and NF back at ss_hot. The cascode gate levels then moved
+toward the cascodes, which gave the cell devices 60 mV of headroom at ss_hot and the gain 0.15 dB
+at ss_hot, at 0.04 dB of step error and range. The planted An-from-x fault (schematic and layout
+patched together) fails the gain row at 2.83 dB, at ss_hot.
 
 ## Layout
 
@@ -77,7 +79,7 @@ edge. The core is 564 by 257 um.
 
 `signoff run signoff/lnta_core.toml` gives zero DRC errors, an LVS match (245 devices, 20 ports)
 and the planted layout fault (a column typed as the wrong cell) caught by LVS. Its gain row reads
-10.39 dB at ss_hot on the extracted core (CI run of 1d0f415), but signoff holds it open while
+10.54 dB at ss_hot on the extracted core (`signoff run signoff/lnta_core.toml` at 34cbf8f), but signoff holds it open while
 lnta_bias and lnta_cmfb have no layout. Extracted wiring adds up to about 5.0 pF; per net, x carries 88 fF, y 40 fF, yf
 32 fF, each Ap gate net about 123 fF, each An gate net about 47 fF, outp 193 fF and outn 45 fF.
 
@@ -114,7 +116,7 @@ signoff/pending.
 | Path | Contents |
 |---|---|
 | circuits/ | One block a file: lnta (top), lnta_core, lnta_match, lnta_follower, lnta_bank, lnta_gm_cell, lnta_bias, lnta_cmfb |
-| benches/ | The sign-off benches (band, codes, noise, tran, stab, startup) and fixture.sp (source, bond wire, pad, loads, code pins) |
+| benches/ | The sign-off benches (band, codes, noise, tran, stab, startup), fixture.sp (source, bond wire, pad, loads, code pins) and warm_start.sp (one operating point solved from scratch, then handed on as nodesets) |
 | benches/blocks/ | Block benches with ideal neighbours, run by scripts/blocksim; headroom.sp prints every signal-path device's margin over Vdsat |
 | layout/ | lnta_core.tcl (the Magic script of the core), merge_fingers.py, extblock.py (EXTBlock on rppd) and picture.py |
 | signoff/ | goosteer.toml and lnta_core.toml, the locked limits files they include, and pending |
@@ -123,21 +125,22 @@ signoff/pending.
 
 ## Bench run times
 
-Minutes of the extracted run at commit 9bc96d0 (one ngspice thread a run), from the file times
+Minutes of the extracted run at commit 34cbf8f (one ngspice thread a run), from the file times
 of each run folder. signoff runs the corners and samples side by side, so the spec check took
-1085 s on 8 cores, and the whole run used 125 CPU minutes (the `time` of the command). The core's
-own configuration, signoff/lnta_core.toml, adds about 5.5 CPU minutes. That is over the 100 CPU
-minutes that the design review set for a run with the core extracted; the codes bench is most
-of it, since every operating point still falls back to gmin stepping. On a 2-core machine the
-two runs need about 65 minutes, inside CI's 120. The clean-clone CI run (`bash .ci/run` with an
-empty HOME) of commit 1d0f415 took 16.6 minutes of wall time on 8 cores and 115 CPU minutes,
-pytest, layout and extraction included.
+526 s on 8 cores, and the whole run used 55 CPU minutes (the `time` of the command), the An-from-x
+fault's five band runs (2.9 minutes) included. The core's own configuration,
+signoff/lnta_core.toml, adds 4.1 CPU minutes (DRC, LVS, extraction, five band runs and the layout
+fault). That is inside the 100 CPU minutes that the design review set for a run with the core
+extracted. The codes and stab benches solve one operating point from scratch and start every
+later one from it (benches/warm_start.sp); before that every operating point stepped gmin and the
+whole run took 125 CPU minutes (commit 9bc96d0), codes 76 and stab 20 of them. On a 2-core machine
+the two runs need about 30 minutes, inside CI's 120.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| band | 5 | 7.5 | 1.7 |
-| codes | 100 | 76.0 | 1.7 |
+| band | 5 | 5.3 | 1.2 |
+| codes | 100 | 19.9 | 0.9 |
 | noise | 5 | 0.5 | 0.1 |
-| tran | 5 | 13.7 | 3.1 |
-| stab | 5 | 20.1 | 4.8 |
-| startup | 5 | 16.3 | 3.3 |
+| tran | 5 | 13.1 | 3.2 |
+| stab | 5 | 3.2 | 0.7 |
+| startup | 5 | 14.6 | 3.0 |

@@ -41,6 +41,7 @@ locked ss_hot corner.
 | lnta_cmfb | cmfb_dc.sp | cmfb_offset_mv | 4.9 | 2.9 | 3.8 | 7.3 | 3.0 |
 | lnta_cmfb | cmfb_dc.sp | spare swing, low and high (mV) | 321, 701 | 341, 640 | 674, 545 | 675, 475 | 446, 492 |
 | signal path | headroom.sp | least_margin_mv (target 50) | 22.8 | 4.8 | 82.0 | 14.2 | 8.7 |
+| signal path | headroom.sp, at 34cbf8f | least_margin_mv (target 50) | 66.2 | 37.4 | 82.0 | 14.2 | 8.7 |
 
 core_ac.sp stands ideal replicas in for lnta_bias and lnta_cmfb, so its imbalance is not the
 codes row's figure. match_ac.sp still holds lumped An loads on y from before the follower, so its
@@ -50,9 +51,15 @@ figures are not repeated here; it passed its S11 check at every crossing.
 
 - **bias_dc.sp did not run.** It still instantiated lnta_bias without the vbp port. It was
   mended, and the table above is from the mended bench.
-- **Headroom under 50 mV.** At ss_fastpass_hot the cell and trim PMOS keep only 4.8 mV over
+- **Headroom under 50 mV.** At ss_fastpass_hot the cell and trim PMOS kept only 4.8 mV over
   Vdsat and at ss_fastpass_cold 22.8 mV, at ff_slowpass_hot the Mn1 cascode 14.2 mV, and at
   ff_hot_lowv Mn1 8.7 mV. Every device is still in saturation and the whole circuit meets its
-  rows at each crossing, but the 50 mV target of the design review is not met here, nor at the
-  locked ss_cold, ss_hot and ff_hot corners (33, 25 and 24 mV). It stands in signoff/pending as
-  headroom_margin. No circuit change was made for it yet.
+  rows at each crossing, but the 50 mV target of the design review is not met. Commit 34cbf8f
+  moved the cell cascode gate levels toward the cascodes (for the locked ss_hot corner); run
+  again there (`scripts/blocksim benches/blocks/headroom.sp CORNER`), the cell and trim devices
+  keep at least 39.7 mV at every crossing but ff_hot_lowv, where the PMOS cascodes have 22.5 mV
+  (they gave the input PMOS the margin that ss_hot needed). The least margins are Mn1's and its
+  cascode's: 37.4 mV at ss_fastpass_hot (Mn1), 14.2 at ff_slowpass_hot (the cascode) and 8.7 at
+  ff_hot_lowv (Mn1). The band gain at ss_fastpass_hot (`scripts/blocksim benches/band.sp`,
+  schematic) rose from 9.04 to 9.58 dB with it. Mn1 and its cascode share what Mn1's Vgs leaves
+  them, so the target stays open as headroom_margin in signoff/pending.

@@ -68,11 +68,23 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   19 degrees, but abs(Av) fell with it, and restoring it with more current cost S11 (-8.4 dB at
   1.5 kohm, ss_hot) for 0.05 dB of NF.
 
-- **Headroom short of 50 mV (open).** headroom.sp gives 33 mV at ss_cold and 25 mV at ss_hot for
+- **Headroom short of 50 mV (open).** headroom.sp gave 33 mV at ss_cold and 25 mV at ss_hot for
   the cell and trim PMOS, and 24 mV at ff_hot for the Mn1 cascode (schematic, blocksim at
-  1d0f415), down to 4.8 mV at the crossed corners. The PMOS half of the stack runs near 0.25 V of
-  Vdsat at 1.08 V with both cascodes, and narrowing the Mn1 cascode to 48 um for the y lag took
-  margin at ff_hot. Every device stays in saturation and every row is met; no fix is made yet.
+  1d0f415), down to 4.8 mV at the crossed corners. Three attempts (schematic, blocksim):
+  1. The cascode gate levels moved toward the cascodes, which had 80 to 120 mV to spare at
+     ss_hot: xrcn 26 to 32 um raises vcn, xrcp 30 to 37 um lowers vcp. The cell devices now
+     have 63 to 99 mV at ss_hot and 87 to 122 mV at ff_hot, and the least margin is 59 mV at
+     ss_hot (Mn1), 77 at ss_cold, 84 at ff_cold and 89 at tt. Kept. At ff_hot the Mn1 cascode
+     still has 24 mV.
+  2. vcm1 lowered (divider top 21.3 to 22.5 um): Mn1 49.7 and its cascode 29.0 mV at ff_hot,
+     Mn1 55.8 mV at ss_hot. Not kept: y sits at Mn1's Vgs, since Rf carries no DC, so at
+     ff_hot Mn1 and its cascode share about 78 mV and no split gives both 50.
+  3. Mn1 and its replicas at l = 0.16 um for a larger Vgs: the cascode fell to 6.7 mV at ff_hot
+     and Mn1 to 47 mV at ss_hot, since the longer device's Vdsat grew more than its Vgs. Not
+     kept.
+  Closing it needs a larger Vgs of Mn1 at ff_hot (more current, or a smaller device with the
+  matching stage redrawn), which moves S11 and the noise balance. Every device stays in
+  saturation and every row is met.
 
 ## Bias
 
