@@ -3,8 +3,9 @@
 .include $ROOT/benches/lnta_netlist.sp
 
 * lnta is placed whole, and the kill capacitors reach its gate-bias nodes by name. The input
-* loop is measured with a 0 V probe and an AC current injected at the pad: the place joins two one-ports, so with I injected into the
-* node and i flowing into the probed side, T = i/(I - i), and 1 + T = I/(I - i).
+* loop is measured with a 0 V probe and an AC current injected at the pad: the place joins
+* two one-ports, so with I injected into the node and i flowing into the probed side,
+* T = i/(I - i), and 1 + T = I/(I - i).
 * Each output loop runs through its output and its bank's gate bias, and at code 0 also
 * through the trim cell inside lnta_cmfb, so no wire outside the block breaks it. It is
 * taken from the output impedance instead: with the gate bias held at AC ground by 1 F the

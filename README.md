@@ -133,8 +133,10 @@ signoff/lnta_core.toml, adds 4.1 CPU minutes (DRC, LVS, extraction, five band ru
 fault). That is inside the 100 CPU minutes that the design review set for a run with the core
 extracted. The codes and stab benches solve one operating point from scratch and start every
 later one from it (benches/warm_start.sp); before that every operating point stepped gmin and the
-whole run took 125 CPU minutes (commit 9bc96d0), codes 76 and stab 20 of them. On a 2-core machine
-the two runs need about 30 minutes, inside CI's 120.
+whole run took 125 CPU minutes (commit 9bc96d0), codes 76 and stab 20 of them. The clean-clone
+CI run (`bash .ci/run` with an empty HOME) of commit 68a20e1 took 11.2 minutes of wall time on 8
+cores and 59 CPU minutes, pytest, layout and extraction included, with the same figures as the
+run above; on a 2-core machine that is about 30 minutes, inside CI's 120.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
