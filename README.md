@@ -60,8 +60,8 @@ the one transistor row still missed: abs(Av) times the follower's gain moves abo
 ff_cold to ss_hot, and three recorded attempts (doc/failures.md) did not hold it. The drawn core's
 wiring on outp (about 190 fF) works like a larger Ceq, so Ceq was cut from 0.95 to 0.73 pF once
 the core was drawn, which gave gain and NF back at ss_hot. The cascode gate levels then moved
-toward the cascodes, which gave the cell devices 60 mV of headroom at ss_hot and the gain 0.15 dB
-at ss_hot, at 0.04 dB of step error and range. The planted An-from-x fault (schematic and layout
+toward the cascodes, which gave the cell devices 60 mV of headroom at ss_hot and 0.15 dB more
+gain there, for 0.04 dB of step error and range. The planted An-from-x fault (schematic and layout
 patched together) fails the gain row at 2.83 dB, at ss_hot.
 
 ## Layout

@@ -71,7 +71,7 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
 - **Headroom short of 50 mV (open).** headroom.sp gave 33 mV at ss_cold and 25 mV at ss_hot for
   the cell and trim PMOS, and 24 mV at ff_hot for the Mn1 cascode (schematic, blocksim at
   1d0f415), down to 4.8 mV at the crossed corners. Three attempts (schematic, blocksim):
-  1. The cascode gate levels moved toward the cascodes, which had 80 to 120 mV to spare at
+  1. The cascode gate levels moved toward the cascodes, which had 118 to 126 mV to spare at
      ss_hot: xrcn 26 to 32 um raises vcn, xrcp 30 to 37 um lowers vcp. The cell devices now
      have 63 to 99 mV at ss_hot and 87 to 122 mV at ff_hot, and the least margin is 59 mV at
      ss_hot (Mn1), 77 at ss_cold, 84 at ff_cold and 89 at tt. Kept. At ff_hot the Mn1 cascode
