@@ -6,6 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 WARM = (ROOT / "benches/warm_start.sp").read_text()
+LOOP = re.search(r"^foreach node (.+)$", WARM, re.M).group(1).split()
 
 # instances of the benches that include the warm start, at the deck's top level
 TOP = {"xdut": "lnta", "xloadp": "output_load", "xloadn": "output_load"}
@@ -46,14 +47,12 @@ def reaches(path, cells):
 def test_nodesets_and_control_loop_name_the_same_nodes_in_order():
     nodesets = re.findall(r"^\.nodeset v\(([^)]+)\)=\{ws(\d+)\}$", WARM, re.M)
     params = re.findall(r"^\.param ws(\d+)=[0-9.]+$", WARM, re.M)
-    loop = re.search(r"^foreach node (.+)$", WARM, re.M).group(1).split()
-    assert [int(index) for _, index in nodesets] == list(range(1, len(loop) + 1))
-    assert [int(index) for index in params] == list(range(1, len(loop) + 1))
-    assert [name for name, _ in nodesets] == loop
+    assert [int(index) for _, index in nodesets] == list(range(1, len(LOOP) + 1))
+    assert [int(index) for index in params] == list(range(1, len(LOOP) + 1))
+    assert [name for name, _ in nodesets] == LOOP
 
 
 def test_every_node_handed_on_exists_in_the_circuit():
     cells = subcircuits()
-    loop = re.search(r"^foreach node (.+)$", WARM, re.M).group(1).split()
-    missing = [name for name in loop if not reaches(name, cells)]
+    missing = [name for name in LOOP if not reaches(name, cells)]
     assert not missing, missing
