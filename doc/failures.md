@@ -182,7 +182,7 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
 - **Ceq set for the schematic's outp.** The extracted outp carries about 190 fF of wiring,
   which acts as more Ceq, so the extracted core's phase lead at ss_hot fell from 9.6 to about
   0 deg while NF and gain paid for the extra delay. Ceq went from 0.95 to 0.73 pF, which gave
-  10.39 dB of gain and 4.27 dB of NF at ss_hot (extracted, `signoff sim`), with the phase at
+  10.39 dB of gain and 4.27 dB of NF at ss_hot (extracted, CI run of 1d0f415), with the phase at
   most 6.5 deg over 20 samples at ss_hot. The gain balance at ss_hot moved from about 2.1 to
   2.8 dB, on a row already out of reach.
 - **Finger-by-finger extraction ran ten times slower.** Magic extracts every finger of a
