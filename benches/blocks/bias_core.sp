@@ -13,7 +13,7 @@
 vddcore vdd 0 {vdd}
 vddbias vddb 0 {vdd}
 
-xbias vbn vcn vcp vcm1 vbm vcm vtail vddb 0 lnta_bias
+xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vddb 0 lnta_bias
 xcore in outp outn vdd vdd vdd vdd vdd vdd vdd vdd vbn vgpp vgpn vcn vcp vcm1 vbm vdd 0 lnta_core
 
 * source, bond wire and pad
@@ -51,6 +51,12 @@ cservon vgpn 0 1n
 * remaining loads of lnta_cmfb on the bias nets
 cvtail vtail 0 60f
 cvcm vcm 0 40f
+
+* integrating caps and zero resistors of lnta_cmfb, hung from vbp
+xintegratep vbp zerop cap_cmim w=130u l=130u
+xzerop vgpp zerop 0 rppd w=0.5u l=150u b=0
+xintegraten vbp zeron cap_cmim w=143u l=143u
+xzeron vgpn zeron 0 rppd w=0.5u l=89u b=0
 
 .control
 * servo the two gate biases, Newton steps on the bank PMOS gm, at most 8
@@ -102,9 +108,10 @@ let vcm1_v = v(vcm1)
 let vcn_v = v(vcn)
 let vcp_v = v(vcp)
 let vbn_v = v(vbn)
+let vbp_v = v(vbp)
 let vgpp_v = v(vgpp)
 let vgpn_v = v(vgpn)
-print vcm_ratio y_v n1_v vcm1_v vcn_v vcp_v vbn_v vgpp_v vgpn_v
+print vcm_ratio y_v n1_v vcm1_v vcn_v vcp_v vbn_v vbp_v vgpp_v vgpn_v
 
 * bias internal levels: cascode feet, y copy, core drains
 let vcn_foot_v = v(xbias.vcn_foot)
@@ -113,10 +120,10 @@ let vcm1_foot_v = v(xbias.vcm1_foot)
 let ycopy_v = v(xbias.ycopy)
 let yr_v = v(xbias.yr)
 let ycopy_drain_v = v(xbias.ycopy_drain)
-let core_drain1_v = v(xbias.core_drain1)
-let core_drain2_v = v(xbias.core_drain2)
+let vng_v = v(xbias.vng)
+let vpg_v = v(xbias.vpg)
 let iref_ua = 1e6 * @n.xbias.xmcn1.nsg13_lv_nmos[ids]
-print vcn_foot_v vcp_head_v vcm1_foot_v ycopy_v ycopy_drain_v yr_v core_drain1_v core_drain2_v iref_ua
+print vcn_foot_v vcp_head_v vcm1_foot_v ycopy_v ycopy_drain_v yr_v vng_v vpg_v iref_ua
 
 * Vds - Vdsat in mV (PSP vds and vdss, both in the NMOS sense)
 let m_ap_n = 1e3 * (@n.xcore.xap.xcell0.xmn.nsg13_lv_nmos[vds] - @n.xcore.xap.xcell0.xmn.nsg13_lv_nmos[vdss])
@@ -158,5 +165,19 @@ let gain_db = 20 * log10(abs(vp - vn) / 0.5)
 let s11 = 20 * log10(abs(2 * v(port) - 1))
 let s11_db = vecmax(s11)
 print imbalance_db imbalance_deg gain_db s11_db
+
+* matching stage and follower at 1.8 GHz, the lag taken from the inverting 180 deg
+let yx = v(xcore.y)[12] / v(xcore.x)[12]
+let yx_mag = abs(yx)
+let ylag = 180 - 180 / pi * ph(yx)
+while ylag gt 180
+  let ylag = ylag - 360
+end
+while ylag le -180
+  let ylag = ylag + 360
+end
+let y_lag_deg = ylag
+let follower_gain = abs(v(xcore.yf)[12] / v(xcore.y)[12])
+print yx_mag y_lag_deg follower_gain
 .endc
 .end

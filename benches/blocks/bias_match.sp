@@ -1,12 +1,20 @@
 * lnta_bias driving lnta_match: the matching stage's gm against the balance condition
 .include $ROOT/circuits/lnta_bias.sp
 .include $ROOT/circuits/lnta_match.sp
+.include $ROOT/circuits/lnta_follower.sp
 
 .option method=gear reltol=1e-4
 
 vsupply vdd 0 {vdd}
-xbias vbn vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
+xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
 xmatch x y vbm vcm1 vdd 0 lnta_match
+
+* A copy of the follower, for its gain in the balance condition. It has its own
+* supply and an ideal drive, so it neither loads y nor adds to the bias current.
+vfollow vddfollow 0 {vdd}
+vfollow_in follow_in 0 dc 0 ac 1
+xfollow follow_in yf vddfollow 0 lnta_follower
+cangates yf 0 200f ; An bank gates and wiring
 
 * x is DC-free as in lnta_core. The ideal source and cap are bench stand-ins
 * for the input network.
@@ -28,9 +36,15 @@ cvcm vcm 0 40f
 cvtail vtail 0 60f
 cvbn vbn 0 1p
 
+* integrating caps and zero resistors of lnta_cmfb on vbp, the gate-bias ends on AC ground
+xintegratep vbp zerop cap_cmim w=130u l=130u
+xzerop vdd zerop 0 rppd w=0.5u l=150u b=0
+xintegraten vbp zeron cap_cmim w=143u l=143u
+xzeron vdd zeron 0 rppd w=0.5u l=89u b=0
+
 * copy of Rf with a small test current, read for its value at this corner
 irf 0 rf_probe dc 10u
-xrfcopy rf_probe 0 0 rppd w=4u l=5.6u
+xrfcopy rf_probe 0 0 rppd w=4u l=5.8u
 
 .control
 op
@@ -60,10 +74,8 @@ let gm_n1_ms = 1e3 * gm_n1
 let gm_p1_ms = 1e3 * gm_p1
 let gm_rf = (gm_n1 + gm_p1) * rf_ohm
 let rf_ro = rf_ohm / ro_ohm
-let balance_target = 1 + 5 * (1 + rf_ro)
-let balance_ratio = gm_rf / balance_target
 let av_predicted = (gm_rf - 1) / (1 + rf_ro)
-print imatch_ma gm_n1_ms gm_p1_ms gm_ms ro_n1_kohm ro_p1_kohm ro_ohm rf_ohm gm_rf rf_ro balance_target balance_ratio av_predicted
+print imatch_ma gm_n1_ms gm_p1_ms gm_ms ro_n1_kohm ro_p1_kohm ro_ohm rf_ohm gm_rf rf_ro av_predicted
 
 * levels
 let x_v = v(x)
@@ -91,6 +103,14 @@ echo "av_10meg = $&ac1.av_10meg"
 echo "av_100meg = $&av_100meg"
 echo "av_error = $&av_error"
 
+* balance: abs(Av) times the follower's gain against the five-unit ratio
+let follower_gain = abs(v(yf) / v(follow_in))
+let balance_target = 1 + 5 / follower_gain * (1 + op1.rf_ro)
+let balance_ratio = op1.gm_rf / balance_target
+echo "follower_gain = $&follower_gain"
+echo "balance_target = $&balance_target"
+echo "balance_ratio = $&balance_ratio"
+
 * The stage's own transconductance at 100 MHz, with y held at AC ground. It
 * includes the cascode's share of Mn1's current and the divider that Mp1's
 * coupling cap forms with its gate, which the device gm above leaves out.
@@ -107,7 +127,7 @@ ac lin 1 100e6 100e6
 let ro_ac_ohm = 1 / (real(1 / v(y)) - 1 / op1.rf_ohm)
 let rf_ro_ac = op1.rf_ohm / ro_ac_ohm
 let gm_rf_ac = ac3.gm_ac * op1.rf_ohm
-let balance_target_ac = 1 + 5 * (1 + rf_ro_ac)
+let balance_target_ac = 1 + 5 / ac2.follower_gain * (1 + rf_ro_ac)
 let balance_ratio_ac = gm_rf_ac / balance_target_ac
 let av_predicted_ac = (gm_rf_ac - 1) / (1 + rf_ro_ac)
 let av_error_ac = ac2.av_100meg / av_predicted_ac - 1

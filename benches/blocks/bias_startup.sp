@@ -5,7 +5,7 @@
 
 * The DC value serves the reference operating point, the ramp the transient.
 vsupply vdd 0 dc {vdd} pwl(0 0 100u {vdd} 120u {vdd})
-xbias vbn vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
+xbias vbn vbp vcn vcp vcm1 vbm vcm vtail vdd 0 lnta_bias
 
 * Bleed on the core NMOS gate. Without it the core leaves the zero state on its
 * own in simulation and the start-up is never exercised, so it stands in for
@@ -49,6 +49,13 @@ cvtail vtail 0 60f
 xrmp vbm gmp 0 rppd w=0.5u l=59u b=0
 xcmp gmp 0 cap_cmim w=32u l=32u
 
+* Integrating caps and zero resistors of lnta_cmfb on vbp. Their gate-bias ends go
+* to vdd, which loads vbp on the ramp more than the loops' high-impedance outputs do.
+xintegratep vbp zerop cap_cmim w=130u l=130u
+xzerop vdd zerop 0 rppd w=0.5u l=150u b=0
+xintegraten vbp zeron cap_cmim w=143u l=143u
+xzeron vdd zeron 0 rppd w=0.5u l=89u b=0
+
 .control
 * reference operating point at full supply
 op
@@ -58,13 +65,14 @@ if length(v(vbn)) eq 0
 end
 let iref_op_ua = 1e6 * @n.xbias.xmcn2.nsg13_lv_nmos[ids]
 let vbn_op = v(vbn)
+let vbp_op = v(vbp)
 let vbm_op = v(vbm)
 let vcm1_op = v(vcm1)
 * the core current is read as the drop on its resistor during the ramp
 let rcore_ohm = v(xbias.core_source) / @n.xbias.xmcn2.nsg13_lv_nmos[ids]
 print iref_op_ua
 
-save vdd xbias.core_source vbn vbm vcn vcp vcm1 vcm vtail xbias.sense vsupply#branch @n.xbias.xmskick.nsg13_lv_nmos[ids] @n.xbias.xmsup.nsg13_lv_pmos[ids]
+save vdd xbias.core_source vbn vbp vbm vcn vcp vcm1 vcm vtail xbias.sense vsupply#branch @n.xbias.xmskick.nsg13_lv_nmos[ids] @n.xbias.xmsup.nsg13_lv_pmos[ids]
 tran 20n 120u 0 20n uic
 let iref_ua = 1e6 * v(xbias.core_source) / op1.rcore_ohm
 let npoints = length(time)
@@ -93,7 +101,8 @@ if first_up ge 0
   let start_vdd_v = v(vdd)[first_up]
   print start_vdd_v
 end
-if in_range & (last_bad lt npoints - 1)
+let started = in_range & (last_bad lt npoints - 1)
+if started
   let settle_time = 0
   if last_bad ge 0
     let settle_time = time[last_bad + 1]
@@ -109,6 +118,7 @@ end
 
 * levels at the end against the operating point, and the start-up sense node
 let vbn_error_mv = 1e3 * (v(vbn)[npoints - 1] - op1.vbn_op)
+let vbp_error_mv = 1e3 * (v(vbp)[npoints - 1] - op1.vbp_op)
 let vbm_error_mv = 1e3 * (v(vbm)[npoints - 1] - op1.vbm_op)
 let vcm1_error_mv = 1e3 * (v(vcm1)[npoints - 1] - op1.vcm1_op)
 let sense_final_mv = 1e3 * v(xbias.sense)[npoints - 1]
@@ -117,6 +127,11 @@ let pullup = @n.xbias.xmsup.nsg13_lv_pmos[ids]
 let istartup_final_na = 1e9 * (abs(kick[npoints - 1]) + abs(pullup[npoints - 1]))
 let ikick_peak_ua = 1e6 * vecmax(abs(kick))
 let isupply_final_ma = -1e3 * vsupply#branch[npoints - 1]
-print vbn_error_mv vbm_error_mv vcm1_error_mv sense_final_mv istartup_final_na ikick_peak_ua isupply_final_ma
+print vbn_error_mv vbp_error_mv vbm_error_mv vcm1_error_mv sense_final_mv istartup_final_na ikick_peak_ua isupply_final_ma
+
+* a reference that never started fails the run, after its levels are printed
+if started eq 0
+  quit 1
+end
 .endc
 .end
