@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= 2
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: main sim test pytest signoff layout extract picture blocks crossed clean
+.PHONY: main sim test requirements pytest signoff layout extract picture blocks crossed iip3 datasheet clean
 
 # The main job: the whole circuit in the time domain at the typical corner
 main: extract
@@ -19,12 +19,15 @@ sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: pytest signoff
+	$(MAKE) blocks CORNER=tt
 
-pytest:
-	$(PYTHON) -m pip install --quiet --requirement requirements-test.txt
+requirements:
+	$(PYTHON) -m pip install --quiet --requirement requirements.txt --requirement requirements-test.txt
+
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
-signoff: extract
+signoff: extract requirements
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || status=1; \
@@ -58,11 +61,33 @@ picture: layout
 
 # Block benches at one corner, outside sign-off
 blocks:
+	@test -n "$(BLOCKS)" || { echo "blocks: no deck in benches/blocks" >&2; exit 1; }
 	@for deck in $(BLOCKS); do echo "== $$deck"; scripts/blocksim $$deck $(CORNER) || exit 1; done
 
 # Each block's shortest bench at the crossed corners, outside sign-off; writes build/crossed/table.md
 crossed:
 	$(PYTHON) scripts/crossed.py --jobs $(JOBS)
+
+# Two-tone IIP3 at code 8, tt and ss_hot, on the extracted core, outside sign-off (recorded in Two-tone IIP3, Results).
+# The bench goes into a copy of the configuration so that sign-off never runs it. A corner fails when its run
+# fails, prints no iip3_dbm, or simulated the core's schematic.
+iip3: extract
+	mkdir -p build/iip3
+	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "iip3"' 'deck = "benches/iip3.sp"' \
+	  'post = "python3 scripts/two_tone.py $$SIGNOFF_DIR"' 'minutes = 60'; } > build/iip3/goosteer.toml
+	printf '%s\n' tt ss_hot | xargs -P $(JOBS) -I CORNER bash -c ' \
+	  log=build/iip3/CORNER.log; TIMEFORMAT="iip3 CORNER: %U s user, %S s system, %R s wall"; \
+	  { time signoff sim build/iip3/goosteer.toml iip3 --corner CORNER --out build/iip3/CORNER; } > $$log 2>&1; \
+	  status=$$?; cat $$log; \
+	  if [ $$status -ne 0 ]; then echo "iip3: the CORNER run failed" >&2; exit 1; fi; \
+	  if ! grep -Eq "iip3_dbm=-?[0-9]" $$log; then echo "iip3: the CORNER run printed no iip3_dbm" >&2; exit 1; fi; \
+	  if grep -q "^Not a sign-off. Schematic of.*lnta_core" $$log; then echo "iip3: the CORNER run simulated the core schematic" >&2; exit 1; fi'
+
+# doc/datasheet.md and its plots: sweeps at every corner and the model at tt through signoff, and the
+# tables of the last `signoff run` of $(CONFIG), which must be as new as the files it read
+datasheet: extract
+	$(PYTHON) -m pip install --quiet --requirement requirements-datasheet.txt
+	$(PYTHON) scripts/datasheet.py --jobs $(JOBS)
 
 clean:
 	rm -rf build spec
