@@ -1,8 +1,4 @@
-"""Command bench of the model: python3 -m model.bench, run by signoff at each corner.
-
-It characterises the blocks of the drawn core at the corner, builds the model from them, and
-prints the model's figures beside the whole circuit's, as name = value lines.
-"""
+"""Command bench of the model, run by signoff at each corner: python3 -m model.bench"""
 
 import os
 import sys
@@ -10,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise, decks, extraction, linearity, mismatch, network, noise, spice
+from . import characterise, extraction, linearity, mismatch, network, noise, spice
 
 BAND = (0.6e9, 2.7e9)
 
@@ -76,25 +72,9 @@ def figures(folder, header, netlist, root, vdd, temperature):
     found["iip3_lower_dbm"] = float(linearity.iip3_dbm(tones["fundamental_lower"], tones["lower"]))
     found["iip3_dbm"] = min(found["iip3_upper_dbm"], found["iip3_lower_dbm"])
 
-    # mismatch: the nominal sample deck, then the seeded samples
-    core = extraction.split(Path(netlist).read_text())
-    runs = []
-    for seed in [None, *range(1, mismatch.SAMPLES + 1)]:
-        run_folder = folder / "mismatch" / (f"seed{seed}" if seed else "nominal")
-        run_folder.mkdir(parents=True, exist_ok=True)
-        sample_header = run_folder / "header.spice"
-        sample_header.write_text(header.read_text() if seed is None else decks.mismatch_header(header.read_text(), seed))
-        deck, vectors = decks.mismatch(sample_header, netlist, root, core, corner.op)
-        log = spice.run(run_folder, "mismatch", deck)
-        rows = 18
-        data = {}
-        for part, start in enumerate(range(0, len(vectors), 40)):
-            names = vectors[start:start + 40]
-            _, values = spice.complex_table(run_folder / f"mismatch_{part}.txt", [name for name, _ in names], rows)
-            data.update({name: sign * values[name] for name, sign in names})
-        data.update(spice.figures(log, ["stage_current_real", "stage_current_ideal"]))
-        runs.append(data)
-    nominal, samples = runs[0], runs[1:]
+    # mismatch: the sample deck without mismatch, then the seeded samples
+    nominal, samples = characterise.mismatch_samples(folder / "mismatch", header, netlist, root, corner.core, corner.op,
+                                                     mismatch.SAMPLES)
     worst, sigma = mismatch.summary(net, samples, nominal, centre, -1)
     for key, value in worst.items():
         found[f"mc_{key}"] = value

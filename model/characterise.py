@@ -20,6 +20,7 @@ class Corner:
     sweep: np.ndarray
     sweeps: dict
     temperature: float
+    core: extraction.Core
 
 
 CIRCUIT = ("outp", "outn", "port", "x", "y", "yf")
@@ -32,10 +33,10 @@ def operating_point(log, vdd):
     return op
 
 
-def read_tables(folder, stem, vectors, chunk=40):
-    """Every AC analysis's tables, joined along frequency."""
+def read_tables(folder, stem, vectors, chunk=40, parts=len(decks.AC)):
+    """Every AC analysis's tables, joined along frequency, each vector times its sign."""
     frequencies, data = [], {name: [] for name, _ in vectors}
-    for part in range(len(decks.AC)):
+    for part in range(parts):
         frequency = None
         for start in range(0, len(vectors), chunk):
             names = vectors[start:start + chunk]
@@ -72,4 +73,23 @@ def run(folder, header, netlist, root, vdd, temperature):
     sweep, sweeps = spice.real_table(folder / "sweeps.txt", list(decks.SWEEPS))
     sweeps = {name: values if name.startswith("axis") else -values for name, values in sweeps.items()}
 
-    return Corner(op, circuit, frequency, admittance, core.nodal, noise, bias_noise, sweep, sweeps, temperature)
+    return Corner(op, circuit, frequency, admittance, core.nodal, noise, bias_noise, sweep, sweeps, temperature, core)
+
+
+def mismatch_samples(folder, header, netlist, root, core, op, count):
+    """The mismatch deck without mismatch, then with seeds 1 to COUNT: each run's vectors and stage currents."""
+    runs = []
+    for seed in [None, *range(1, count + 1)]:
+        run_folder = Path(folder) / (f"seed{seed}" if seed else "nominal")
+        run_folder.mkdir(parents=True, exist_ok=True)
+        sample_header = run_folder / "header.spice"
+        text = Path(header).read_text()
+        sample_header.write_text(text if seed is None else decks.mismatch_header(text, seed))
+        deck, vectors = decks.mismatch(sample_header, netlist, root, core, op)
+        log = spice.run(run_folder, "mismatch", deck)
+        frequency, data = read_tables(run_folder, "mismatch", vectors, parts=1)
+        if not (np.isclose(frequency[0], 0.1e9) and np.isclose(frequency[-1], 1.8e9)):
+            raise spice.SimulationFailed(f"mismatch run {run_folder.name} did not reach 0.1 and 1.8 GHz")
+        data.update(spice.figures(log, ["stage_current_real", "stage_current_ideal"]))
+        runs.append(data)
+    return runs[0], runs[1:]

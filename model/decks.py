@@ -357,7 +357,6 @@ def mismatch(header_path, netlist_path, root, core, op):
     control = ["option keepopinfo", MISMATCH_AC]
     for source in ("real", "ideal"):
         control.append(f'let level = -op1.i(vstage_{source}_x_supply)\necho "stage_current_{source} = $&level"')
-    control += ["wrdata mismatch_0.txt " + " ".join(vector for _, vector, _ in vectors[:40])]
-    if len(vectors) > 40:
-        control.append("wrdata mismatch_1.txt " + " ".join(vector for _, vector, _ in vectors[40:]))
+    for start in range(0, len(vectors), 40):
+        control.append(f"wrdata mismatch0_{start // 40}.txt " + " ".join(vector for _, vector, _ in vectors[start:start + 40]))
     return deck.text(control), [(name, sign) for name, _, sign in vectors]

@@ -73,13 +73,9 @@ def nets_of(words):
 def owner(nets):
     """The block that a device belongs to, from the nets it touches."""
     for net in nets:
-        match = re.match(r"(xap|xan)_xcell(\d)_", net)
-        if match:
-            return f"{match[1][1:]}{match[2]}"
-        if net.startswith("xmatch_"):
-            return "stage"
-        if net.startswith("xfollow_"):
-            return "follower"
+        block = owner_of_net(net)
+        if block not in (None, "floating"):
+            return block
     signal = set(nets) - GROUNDS
     if signal == {"x", "y"}:
         return "stage"
@@ -100,6 +96,7 @@ def block_ports(name):
 
 
 def owner_of_net(net):
+    """The block whose inner net NET is, None for a signal node or a ground, else 'floating'."""
     if net in NODES or net in GROUNDS:
         return None
     match = re.match(r"(xap|xan)_xcell(\d)_", net)

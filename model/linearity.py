@@ -1,11 +1,4 @@
-"""IIP3 at code 8 from each element's gm2 and gm3, carried through the node equations.
-
-Each nonlinear element is a current source controlled by one or two node voltages, fitted from
-its block's DC sweep. Second-order products are solved at their own frequencies (the tones'
-difference and sum), mix again with the fundamentals in every element, and give the third-order
-products at 2f1 - f2 and 2f2 - f1. The node equations carry every product, so the stage's
-distortion reaches the Ap bank through Rf and x as well as the An bank through the follower.
-"""
+"""IIP3 at code 8 from each element's gm2 and gm3, carried through the node equations."""
 
 import itertools
 
@@ -57,7 +50,12 @@ def single(name, sink, c2, c3, weights, count=1):
 
 
 def products(net, code, elements, grid):
-    """Output phasors of the fundamental and of both third-order products, per unit tone EMF."""
+    """Output phasors of the fundamental and of both third-order products, per unit tone EMF.
+
+    Second-order currents are solved at their own frequencies (the tones' difference and sum),
+    mix again with the fundamentals in every element, and give the products at 2f1 - f2 and
+    2f2 - f1. Each frequency is read at the nearest point of GRID.
+    """
     f1, f2 = TONES
 
     def index(frequency):

@@ -47,11 +47,11 @@ def scale(ratio, group):
     raise ValueError(f"no mismatch group {group}")
 
 
-def sample_figures(net, ratio, index, group="all"):
+def sample_figures(net, ratio, index):
     """Per code 1 to 8 at frequency INDEX of NET: gain (dB), balance (dB) and balance (deg)."""
     gains, balance_db, balance_deg = [], [], []
     for code in range(1, 9):
-        voltages = net.solve(code, scale(ratio, group))[index]
+        voltages = net.solve(code, scale(ratio, "all"))[index]
         gains.append(network.gain_db(voltages))
         db, degrees = network.balance(voltages)
         balance_db.append(db)

@@ -63,8 +63,8 @@ def figures(log, names):
     return values
 
 
-def complex_table(path, names, rows=None):
-    """Vectors written by 'wrdata' from an AC plot: per vector a frequency, real and imaginary column."""
+def load(path, per_vector, names):
+    """The columns that 'wrdata' wrote, PER_VECTOR of them for each of NAMES."""
     path = Path(path)
     if not path.exists():
         raise SimulationFailed(f"{path.name} was not written")
@@ -72,23 +72,21 @@ def complex_table(path, names, rows=None):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationFailed(f"{path.name} is garbled: {error}") from None
-    if data.shape[1] != 3 * len(names) or not np.all(np.isfinite(data)):
-        raise SimulationFailed(f"{path.name} holds {data.shape[1]} columns, not {3 * len(names)} for {len(names)} vectors")
+    if data.shape[1] != per_vector * len(names) or not np.all(np.isfinite(data)):
+        raise SimulationFailed(f"{path.name} holds {data.shape[1]} columns, not {per_vector * len(names)} "
+                               f"for {len(names)} vectors")
+    return data
+
+
+def complex_table(path, names, rows=None):
+    """Vectors written by 'wrdata' from an AC plot: per vector a frequency, real and imaginary column."""
+    data = load(path, 3, names)
     if rows is not None and data.shape[0] != rows:
-        raise SimulationFailed(f"{path.name} holds {data.shape[0]} frequencies, not {rows}")
-    frequency = data[:, 0]
-    return frequency, {name: data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i, name in enumerate(names)}
+        raise SimulationFailed(f"{Path(path).name} holds {data.shape[0]} frequencies, not {rows}")
+    return data[:, 0], {name: data[:, 3 * i + 1] + 1j * data[:, 3 * i + 2] for i, name in enumerate(names)}
 
 
 def real_table(path, names):
     """Vectors written by 'wrdata' from a real plot (DC sweep or noise): a scale and a value column each."""
-    path = Path(path)
-    if not path.exists():
-        raise SimulationFailed(f"{path.name} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise SimulationFailed(f"{path.name} is garbled: {error}") from None
-    if data.shape[1] != 2 * len(names) or not np.all(np.isfinite(data)):
-        raise SimulationFailed(f"{path.name} holds {data.shape[1]} columns, not {2 * len(names)} for {len(names)} vectors")
+    data = load(path, 2, names)
     return data[:, 0], {name: data[:, 2 * i + 1] for i, name in enumerate(names)}
