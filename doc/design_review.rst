@@ -4,10 +4,11 @@ Design review
 Before design work the plan was checked against the requirements alone, by hand calculation from
 the kit's model parameters and with no circuit simulation. A second reading of the plan added
 cases 12 and 13. Cases 14 to 24 come from measurements of the first cut and a review of the
-revised plan. Every fix below is in the architecture, except where a row says it is open, and no
-limit of the specification was eased. The last column names the bench and
-figure, or the run, that shows each fix. Figures named here are judged by ``signoff run
-signoff/goosteer.toml`` at every corner unless the row says otherwise. The first-cut figures in
+revised plan, and cases 25 to 28 from a review of the drawn core. Every fix below is in the
+architecture, except where a row says it is open, and no limit of the specification was eased.
+The last column names the bench and figure, or the run, that shows each fix. Figures named here
+are judged by ``signoff run signoff/goosteer.toml`` at every corner unless the row says
+otherwise. The first-cut figures in
 cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at tt.
 
 .. list-table::
@@ -130,8 +131,8 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - A source follower (circuits/lnta_follower.sp) with a resistor sink takes the An bank off
        y, Rf is 400 ohm so that abs(Av) times the follower's gain matches the five-unit ratio,
        and the Mn1 cascode is 48 um to keep y light. The stage runs near 1.8 mA at tt. NF at
-       ss_hot is 4.42 dB and S11 -8.77 dB (schematic, sign-off run of 9377b38). Balance over corners is out of reach (see
-       doc/failures.md).
+       ss_hot is 4.42 dB and S11 -8.77 dB (schematic, sign-off run of 9377b38). Balance over
+       corners stays open (case 25).
      - benches/blocks/bias_core.sp prints abs(y/x), the y lag, the follower's gain, balance,
        gain and S11 at each corner; ``band``, ``noise`` and ``codes`` rows.
    * - 15
@@ -193,8 +194,8 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - serious
      - abs(Av) is now matched against five units times the follower's gain. The outputs still
        move from +1.2 dB (ss_hot) to -1.4 dB (ff_cold) apart, because Mp1's output conductance
-       caps abs(Av) hot and cold corners have gm to spare. Out of reach after three recorded
-       attempts, and listed in signoff/pending.
+       caps abs(Av) hot and cold corners have gm to spare. Three recorded attempts did not close
+       it, and it is listed in signoff/pending (case 25).
      - ``codes.imbalance_db`` at every corner.
    * - 22
      - Unit density, supply, the x budget and headroom do not close together.
@@ -218,6 +219,54 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
      - An always-on trim per output, a third of a unit with its PMOS gate on the loop output,
        keeps each loop closed at code 0.
      - ``stab`` at code 0, ``tran.settle_us_3`` after the step 0 to 8.
+
+   * - 25
+     - The drawn core misses the gain balance by 2.8 times (2.80 dB at ss_hot, 47 of 100 samples
+       over), and the three attempts behind "out of reach" all moved one lever. Without mismatch
+       the code-8 balance at 1.8 GHz runs from +1.66 dB (ss_hot) to -1.15 dB (ff_cold), because
+       the stage current follows process, supply and the resistor corner (1.09 to 2.56 mA) and
+       the stage's abs(y/x) at 100 MHz with it (5.24 to 7.13). Under mismatch every code of a
+       sample moves alike.
+     - serious
+     - Open. The fix is a stage bias that holds abs(y/x) and a bank ratio centred on the held
+       value, which is not built yet, so the row stays in signoff/pending and is no longer called
+       out of reach. The model now shows the split: its balance is within 0.07 dB of the
+       transistors at every corner, and its mismatch breakdown puts 0.24 to 0.37 dB of sigma on
+       the stage current from the bias block (6.5 to 11.8% sigma) against about 0.05 dB for the
+       cells.
+     - ``codes.imbalance_db`` at every corner with 20 samples, extracted; the model bench's
+       balance_db_100m and balance_db_1g8 beside the transistors' and its mc_balance_sigma_db
+       figures by group (doc/model.md).
+   * - 26
+     - Three block benches no longer ran. bias_core.sp, bias_match.sp and bias_startup.sp placed
+       lnta_bias with nine nodes, so ngspice stopped, ``make blocks`` stopped at its first deck,
+       and this table cited two of them.
+     - serious
+     - The decks place vbp with the loops' integrating caps on it. bias_core.sp had two probes of
+       nodes that no longer exist, which ngspice skipped in silence, and bias_match.sp copied Rf
+       at 5.6 um instead of 5.8 um and used the balance condition from before the follower.
+       scripts/blocksim now fails a deck on any ngspice error or checkvalid warning, on a figure
+       that is not a number, and on a deck that prints nothing.
+     - ``make blocks CORNER=tt`` in ``make test``, so in CI.
+   * - 27
+     - With tones at 1.78 and 1.80 GHz the two third-order products seemed 10 to 25 dB apart,
+       which a memoryless model cannot show.
+     - minor
+     - The difference was mostly the measurement. Under two tones the output's DC level drifts
+       by about 130 mV across the 50 ns window at tt, and a plain correlation leaks the drift
+       into both product bins with different phases. scripts/two_tone.py fits the tones together
+       with a slow baseline, after which the products agree within 0.6 dB (-3.02 dBm at tt and
+       -4.37 dBm at ss_hot from the worse one). The model's figure (+1.76 and -1.77 dBm) is
+       compared with the worse product, and doc/model.md gives what it leaves out.
+     - ``make iip3``, recorded in doc/iip3.md beside the model's ``model.iip3_dbm``.
+   * - 28
+     - The fast corners draw 15.9 mW (ff_cold) and 18.5 mW (ff_hot) at code 8, mostly through the
+       stage and the follower.
+     - minor
+     - No row binds beyond tt. The power is printed at every corner by the tran bench and by the
+       model bench from the whole circuit's operating point, and recorded in the README. The
+       follower's replica gate bias belongs to the balance revision and is not built yet.
+     - ``tran.power_mw`` and ``model.power_mw`` at every corner.
 
 Cases the first review worked through and found to hold: power (6.7 mW typical), the matching
 loop's least abs(1 + T) with the bond wire and pad, the start-up time constants, gain at ss_hot,

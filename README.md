@@ -30,8 +30,9 @@ Code 0 turns both banks off while the matching stage, the bias and the loops sta
 The schematic column comes from `signoff run signoff/goosteer.toml` on 2026-12-20 at commit
 9377b38, with every block as schematic, Ceq at 0.95 pF and the earlier cascode gate levels. The
 extracted column and the tt column come from `signoff run signoff/goosteer.toml` on 2026-12-20 at
-commit 34cbf8f, with lnta_core extracted from its layout (see Layout below), Ceq at 0.73 pF, and
-lnta_bias and lnta_cmfb as schematics. Each figure is the worst over the five corners and, for the
+commit a7ddcc8, with lnta_core extracted from its layout (see Layout below), Ceq at 0.73 pF, and
+lnta_bias and lnta_cmfb as schematics. The transistor figures of that run equal those of the
+earlier extracted run at 34cbf8f, since no circuit changed between them. Each figure is the worst over the five corners and, for the
 codes rows, over 20 mismatch samples at each corner; the tt column is the worst of the 20 samples
 at tt.
 
@@ -41,7 +42,7 @@ at tt.
 | S11, codes 0 to 8 | at most -8 dB | -12.10 | -8.77 | -9.26 | ss_hot | met |
 | Step error, 1.8 GHz | at most 1 dB | 0.81 | 0.77 | 0.85 | ss_cold, sample 10 | met |
 | Gain range G(8) - G(1) | at least 17 dB | 17.25 | 17.29 | 17.21 | ss_cold, sample 10 | met |
-| Output gain imbalance | at most 1 dB | 1.12 | 2.52 | 2.80 | ss_hot, sample 3 | missed, out of reach |
+| Output gain imbalance | at most 1 dB | 1.12 | 2.52 | 2.80 | ss_hot, sample 3 | missed, open |
 | Output phase imbalance | at most 10 deg | 5.14 | 9.63 | 6.35 | ss_hot, sample 8 | met |
 | NF, code 8, 1.8 GHz | at most 4.5 dB | 3.48 | 4.42 | 4.23 | ss_hot | met |
 | NF stretch, typical | at most 3.5 dB | 3.48 | 3.62 | 3.48 | tt | met (stretch) |
@@ -51,8 +52,8 @@ at tt.
 | Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | 1.010 | ff_cold | met |
 | Start-up after a 100 us ramp | at most 10 us | 0.52 | 2.94 | 2.54 | ss_hot | met |
 | Output offset from vcm (project row) | at most 30 mV | 13.9 | 17.5 | 20.2 | ff_cold, sample 17 | met |
-| IIP3, code 8 (model) | at least -10 dBm | | | | | model not built |
-| Model against transistors | at most 0.5 dB | | | | | model not built |
+| IIP3, code 8 (model) | at least -10 dBm | +1.76 | | -1.77 | ss_hot | met |
+| Model against transistors, code-8 gain | at most 0.5 dB | 0.007 | | 0.010 | ff_hot | met |
 
 Each output loop drives its bank's PMOS gate bias, so the loops hold every output within 21 mV
 of vcm under mismatch, and the step error, range and phase rows close. The output gain balance is
@@ -63,6 +64,20 @@ the core was drawn, which gave gain and NF back at ss_hot. The cascode gate leve
 toward the cascodes, which gave the cell devices 60 mV of headroom at ss_hot and 0.15 dB more
 gain there, for 0.04 dB of step error and range. The planted An-from-x fault (schematic and layout
 patched together) fails the gain row at 2.83 dB, at ss_hot.
+
+The IIP3 and agreement rows come from the Python model (model/, described in doc/model.md). Its
+model and transistor columns are the same run's model bench: the model is built from block
+simulations of the extracted core at each corner, and it agrees with the whole extracted circuit
+within 0.01 dB on gain and 0.07 dB on the output balance at every corner. A two-tone run on the
+transistors (`make iip3`, doc/iip3.md) gives -3.0 dBm at tt and -4.4 dBm at ss_hot, 2.6 to 4.8 dB
+below the model and 5.6 dB above the row. The planted unit-replica fault fails the IIP3 row at
+-10.78 dBm, at ss_cold.
+
+Supply power at code 8 from the tran bench of the same run (the row binds at tt only):
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| Power (mW) | 11.92 | 7.05 | 8.03 | 16.82 | 18.62 |
 
 ## Layout
 
@@ -101,7 +116,10 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 | `make test` | Installs pytest, runs the benches' own tests on ideal stand-ins, then `signoff run` on each configuration in signoff/, and prints signoff/pending. CI (`.ci/run`) calls it. |
 
 While designing, `make sim BENCH=codes CORNER=ss_cold` runs one bench at one corner, and
-`make blocks CORNER=tt` runs the block benches in benches/blocks/ through scripts/blocksim. `make crossed` runs each block's shortest bench at the crossings of fast and slow
+`make blocks CORNER=tt` runs the block benches in benches/blocks/ through scripts/blocksim, which
+fails a deck on any ngspice error or when it prints no figure (`make test` runs it at tt).
+`make iip3` runs the two-tone IIP3 of the whole circuit at tt and ss_hot and `make datasheet`
+remakes doc/datasheet.md and its plots from the last sign-off run, sweeps and the model. `make crossed` runs each block's shortest bench at the crossings of fast and slow
 transistors and passives outside sign-off and writes build/crossed/table.md. `make layout` draws the
 core, `make extract` writes its merged extracted netlist, and `make picture` redraws doc/lnta_core.png.
 
@@ -118,31 +136,33 @@ signoff/pending.
 | circuits/ | One block a file: lnta (top), lnta_core, lnta_match, lnta_follower, lnta_bank, lnta_gm_cell, lnta_bias, lnta_cmfb |
 | benches/ | The sign-off benches (band, codes, noise, tran, stab, startup), fixture.sp (source, bond wire, pad, loads, code pins) and warm_start.sp (one operating point solved from scratch, then handed on as nodesets) |
 | benches/blocks/ | Block benches with ideal neighbours, run by scripts/blocksim; headroom.sp prints every signal-path device's margin over Vdsat |
+| benches/iip3.sp, benches/datasheet/ | The two-tone deck of `make iip3` and the sweep decks of `make datasheet`, outside sign-off |
+| model/ | The Python model and its command bench (`python3 -m model.bench`), numpy only |
 | layout/ | lnta_core.tcl (the Magic script of the core), merge_fingers.py, extblock.py (EXTBlock on rppd) and picture.py |
 | signoff/ | goosteer.toml and lnta_core.toml, the locked limits files they include, and pending |
-| tests/ | Known-answer tests of the benches' measurements, with the stand-in circuits in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | design_review.rst (the review table), failures.md (design failures, cause and fix), crossed_corners.md and lnta_core.png |
+| tests/ | Known-answer tests of the benches' measurements and of the model (tests/model/), with the stand-in circuits and cases in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | datasheet.md, model.md (the model and its agreement), iip3.md (the two-tone record), design_review.rst (the review table), failures.md (design failures, cause and fix), crossed_corners.md and lnta_core.png |
 
 ## Bench run times
 
-Minutes of the extracted run at commit 34cbf8f (one ngspice thread a run), from the file times
+Minutes of the extracted run at commit a7ddcc8 (one ngspice thread a run), from the file times
 of each run folder. signoff runs the corners and samples side by side, so the spec check took
-526 s on 8 cores, and the whole run used 55 CPU minutes (the `time` of the command), the An-from-x
-fault's five band runs (2.9 minutes) included. The core's own configuration,
-signoff/lnta_core.toml, adds 4.1 CPU minutes (DRC, LVS, extraction, five band runs and the layout
-fault). That is inside the 100 CPU minutes that the design review set for a run with the core
-extracted. The codes and stab benches solve one operating point from scratch and start every
-later one from it (benches/warm_start.sp); before that every operating point stepped gmin and the
-whole run took 125 CPU minutes (commit 9bc96d0), codes 76 and stab 20 of them. The clean-clone
-CI run (`bash .ci/run` with an empty HOME) of commit 68a20e1 took 11.2 minutes of wall time on 8
-cores and 59 CPU minutes, pytest, layout and extraction included, with the same figures as the
-run above; on a 2-core machine that is about 30 minutes, inside CI's 120.
+417 s on 8 cores, and the whole run took 9.9 minutes of wall time and 60 CPU minutes (the `time`
+of the command), the two faults' five runs each (176 s of wall time) included. The core's own
+configuration, signoff/lnta_core.toml, adds about 4 CPU minutes (DRC, LVS, extraction, five band
+runs and the layout fault). That is inside the 100 CPU minutes that the design review set for a
+run with the core extracted. The codes and stab benches solve one operating point from scratch
+and start every later one from it (benches/warm_start.sp); before that every operating point
+stepped gmin and the whole run took 125 CPU minutes (commit 9bc96d0), codes 76 and stab 20 of
+them. `make test` also runs the block benches at tt, about 7 minutes, most of it
+benches/blocks/cmfb_loop.sp.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
-| band | 5 | 5.3 | 1.2 |
-| codes | 100 | 19.9 | 0.9 |
-| noise | 5 | 0.5 | 0.1 |
-| tran | 5 | 13.1 | 3.2 |
-| stab | 5 | 3.2 | 0.7 |
-| startup | 5 | 14.6 | 3.0 |
+| band | 5 | 2.9 | 0.7 |
+| codes | 100 | 12.3 | 0.5 |
+| noise | 5 | 0.4 | 0.1 |
+| tran | 5 | 11.4 | 3.0 |
+| stab | 5 | 2.8 | 0.6 |
+| startup | 5 | 11.1 | 2.3 |
+| model | 5 | 9.7 | 2.2 |

@@ -63,7 +63,9 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   In the third cut (resistor sink, Rf 400 ohm) the code-8 outputs stand +1.2 dB apart at ss_hot
   and -1.4 dB at ff_cold without mismatch, and the codes row reads 2.55 dB with mismatch. With
   three recorded attempts and no lever that holds abs(Av) against both temperature and process,
-  the row is listed as out of reach.
+  the row was listed as out of reach. The review of the drawn core withdrew that, because all
+  three attempts moved the stage current or Mp1, and the row now stands open for a stage bias
+  that holds abs(y/x) (doc/design_review.rst, case 25).
 - **Shunt resistance at y did not pay.** An AC-coupled resistor from y cut the y lag from 29 to
   19 degrees, but abs(Av) fell with it, and restoring it with more current cost S11 (-8.4 dB at
   1.5 kohm, ss_hot) for 0.05 dB of NF.
@@ -184,7 +186,7 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   0 deg while NF and gain paid for the extra delay. Ceq went from 0.95 to 0.73 pF, which gave
   10.39 dB of gain and 4.27 dB of NF at ss_hot (extracted, CI run of 1d0f415), with the phase at
   most 6.5 deg over 20 samples at ss_hot. The gain balance at ss_hot moved from about 2.1 to
-  2.8 dB, on a row already out of reach.
+  2.8 dB, on a row then called out of reach.
 - **Finger-by-finger extraction ran ten times slower.** Magic extracts every finger of a
   multi-finger device as a device of its own (940 instead of 196 transistors in the core), so a
   band run took 280 to 980 s and a codes sample about 450 s, and each lone rfmode=1 finger
@@ -238,3 +240,40 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
 - **bias_dc.sp errored at every corner.** It still instantiated lnta_bias without its vbp port.
   Found by the crossed-corner run and mended.
 
+- **Three more bias block benches errored.** bias_core.sp, bias_match.sp and bias_startup.sp
+  still placed lnta_bias without vbp, which the bias_dc.sp fix above missed, and `make blocks`
+  stopped at its first deck. bias_core.sp also printed two nodes of the cascoded reference core
+  that was taken out, which ngspice skips in silence, and bias_match.sp copied Rf at 5.6 um
+  instead of 5.8 um. Cause: the block benches were not run after circuit changes, and blocksim
+  passed a deck whose probes failed or that printed nothing. Fix: the decks were mended,
+  blocksim fails on any ngspice error, checkvalid warning, non-numeric figure or silent deck,
+  and `make test` runs `make blocks CORNER=tt`.
+- **The two third-order products looked 10 to 25 dB apart.** The two-tone window was correlated
+  with cos and sin alone while the differential output's DC level drifted by about 130 mV across
+  it (rectification, still settling 160 ns after the tones start). The drift leaks into every
+  bin at about the products' own level and with a different phase in each. Fix:
+  scripts/two_tone.py fits the four tones together with a slow baseline, after which the
+  products agree within 0.6 dB (doc/iip3.md).
+
+## Model
+
+- **NF 0.04 high from the stage's noise.** The first model read the stage's noise currents at x
+  and y and their sum, which gives only the real part of their correlation, and put the
+  matching devices at 0.448 of F against 0.411 at tt. Fix: the noise deck also reads
+  abs(ix + j iy) through a capacitor of 1 ohm reactance, which gives the imaginary part. The
+  stage then agrees with a per-device noise summary of the whole circuit within 0.004 of F.
+- **IIP3 0.7 dB optimistic without cross terms.** The stage and the follower were first fitted
+  along one control each with the other ports held, which leaves out the terms in x times y and
+  in gate times source. They are now fitted on a 21 by 21 grid, which took the model's IIP3 at
+  tt from +2.46 to +1.76 dBm. The transistors' two-tone figure is still 2.6 dB lower
+  (doc/model.md).
+- **Odd terms of the two-axis fits came out with the wrong sign.** The sweep's coordinate vectors
+  were negated along with the currents when read. Found because the stage's third-order term
+  changed sign against the one-axis fit; only the currents are negated now.
+- **Slips that did not fail the IIP3 row.** A planted fault must move the model's IIP3 below
+  -10 dBm. The unit replica's current source at a third of its width gave -3.5 dBm (ss_hot) and
+  -5.5 dBm (ff_cold), the replica NMOS at a third of its width -5.2 and -5.4 dBm, and the replica
+  NMOS at l = 1 um -1.6 and -1.4 dBm (+10.7 dBm at tt). The current source at a tenth of its
+  width (1.2 um for 12 um) gives -9.1 dBm at tt and -10.8 dBm at ss_cold, so it is the planted
+  fault, caught at ss_cold by 0.8 dB. All from the model bench through `signoff sim` with the
+  patched lnta_bias, the first three with the one-axis fits of the stage and the follower.

@@ -50,11 +50,15 @@ was new, none of which iip3.sp reads, and circuits/ was unchanged.
 
 | Corner | Gain (dB) | Lower product (dBc) | Upper product (dBc) | IIP3, lower (dBm) | IIP3, upper (dBm) | IIP3, worse (dBm) | Model (dBm) |
 |---|---|---|---|---|---|---|---|
-| tt | 13.80 | -44.49 | -43.95 | -2.76 | -3.02 | -3.02 | |
-| ss_hot | 11.96 | -41.68 | -41.27 | -4.16 | -4.37 | -4.37 | |
+| tt | 13.80 | -44.49 | -43.95 | -2.76 | -3.02 | -3.02 | +1.76 |
+| ss_hot | 11.96 | -41.68 | -41.27 | -4.16 | -4.37 | -4.37 | -1.77 |
 
-The Model column is left for the model's iip3_dbm at the same corner, which is compared with the
-worse product (the IIP3, worse column).
+The Model column is the model's iip3_dbm at the same corner from `signoff run
+signoff/goosteer.toml` at commit a7ddcc8 (model), which is compared with the worse product (the
+IIP3, worse column). The model is 4.8 dB (tt) and 2.6 dB (ss_hot) optimistic. Its memoryless
+elements leave out the nonlinear capacitances and every product above third order, and at
+-25 dBm the higher orders already take about 2 dB off the intercept (see Checks at tt and
+doc/model.md).
 
 | Corner | Tone outputs (dBm) | Products (dBm) | drift_mv | power_mw | CPU time | Wall time |
 |---|---|---|---|---|---|---|
