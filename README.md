@@ -113,7 +113,7 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 | Command | What it does |
 |---|---|
 | `make main` | The whole circuit in the time domain at tt: a -30 dBm tone at 1.8 GHz at code 8, then the code steps. Prints gain_db and power_mw. |
-| `make test` | Installs pytest, runs the benches' own tests on ideal stand-ins, then `signoff run` on each configuration in signoff/, and prints signoff/pending. CI (`.ci/run`) calls it. |
+| `make test` | Installs numpy and pytest, runs the tests of the benches' measurements (on ideal stand-ins), of the model and of the datasheet script, then `signoff run` on each configuration in signoff/, prints signoff/pending, and runs the block benches at tt. CI (`.ci/run`) calls it. |
 
 While designing, `make sim BENCH=codes CORNER=ss_cold` runs one bench at one corner, and
 `make blocks CORNER=tt` runs the block benches in benches/blocks/ through scripts/blocksim, which
@@ -125,7 +125,8 @@ core, `make extract` writes its merged extracted netlist, and `make picture` red
 
 The project needs these tools of the machine image: `signoff` (the sign-off command), ngspice 45,
 Magic, the IHP SG13G2 kit under $PDK_ROOT, GNU make, Python 3.11 and the klayout Python module
-(in $PYTHON_EXE). Only a last line of SIGNOFF PASS
+(in $PYTHON_EXE). The Python packages come from PyPI: numpy for the model (requirements.txt),
+pytest for the tests and matplotlib for `make datasheet` only. Only a last line of SIGNOFF PASS
 from `signoff run` is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 signoff/pending.
 
