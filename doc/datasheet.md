@@ -64,7 +64,7 @@ half the source EMF. Every figure below is taken at the corners of the sign-off:
 
 The table gives every row of the specification from `signoff run signoff/goosteer.toml`, whose
 report is of 2026-12-20. Every file that run read is unchanged since, and those files are exactly as
-in commit 230a60c. Its model rows at tt equal the model run of the gain control table. Min and max
+in commit 27667ee. Its model rows at tt equal the model run of the gain control table. Min and max
 run over the corners above and, for the rows with mismatch, over every sample at each corner. Typ is
 the tt corner, or the mean of its samples. Worst is the figure held to the limit and where it was
 found. Extracted means lnta_core simulated from its extracted layout with lnta_bias and lnta_cmfb as
@@ -91,7 +91,7 @@ schematics. Model means the Python model at the same corner.
 | Output offset from vcm, codes 1 to 8 (project row) | at most 30 | 0.8 | 6.9 | 20.2 | mV | 20.2 at ff_cold sample 17 | extracted | met |
 
 The row 'Output gain imbalance at 1.8 GHz, codes 1 to 8' is missed: 2.80 dB at ss_hot sample 3
-against a limit of at most 1 dB. It stands open in the sign-off as out of reach.
+against a limit of at most 1 dB. It stands open in the sign-off.
 
 ## Gain control
 
@@ -99,12 +99,12 @@ The gain is set by the thermometer pins t0 to t7. Code 0 turns both banks off wh
 stage, the bias and the output loops stay on, so the input match holds. The table gives each code at
 1.8 GHz and the typical corner. Balance is 20log10(abs(outp)/abs(outn)) and the phase of outp less
 that of outn less 180 degrees, both signed. The transistor figures come from `signoff sim
-build/datasheet/datasheet.toml ds_sweep --corner tt`, extracted, commit 230a60c with uncommitted
-changes (gain, S11 and balance) and `signoff sim build/datasheet/datasheet.toml ds_noise --corner
-tt`, extracted, commit 230a60c with uncommitted changes (NF, with the loads' own noise removed and
-the source at 290 K). The model figures come from `signoff sim signoff/goosteer.toml model --corner
-tt`, model, commit 230a60c with uncommitted changes. In that run the model gives an IIP3 of 1.8 dBm
-at code 8 and differs from the transistors by 0.01 dB on code-8 gain at 1.8 GHz.
+build/datasheet/datasheet.toml ds_sweep --corner tt`, extracted, commit 27667ee, clean (gain, S11
+and balance) and `signoff sim build/datasheet/datasheet.toml ds_noise --corner tt`, extracted,
+commit 27667ee, clean (NF, with the loads' own noise removed and the source at 290 K). The model
+figures come from `signoff sim signoff/goosteer.toml model --corner tt`, model, commit 27667ee,
+clean. In that run the model gives an IIP3 of 1.8 dBm at code 8 and differs from the transistors by
+0.01 dB on code-8 gain at 1.8 GHz.
 
 | Code | Gain, model | Gain, transistors | NF, model | NF, transistors | S11, model | S11, transistors | Balance dB, model | Balance dB, transistors | Balance deg, model | Balance deg, transistors |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -126,27 +126,26 @@ the specification's limits.
 ![Gain against frequency for codes 1 to 8](datasheet_gain.png)
 
 Gain against frequency at codes 1 to 8, typical corner, `signoff sim build/datasheet/datasheet.toml
-ds_sweep --corner tt`, extracted, commit 230a60c with uncommitted changes. The limit applies to code
-8 across the band.
+ds_sweep --corner tt`, extracted, commit 27667ee, clean. The limit applies to code 8 across the
+band.
 
 ![S11 against frequency for codes 0 to 8](datasheet_s11.png)
 
 S11 against frequency at codes 0 to 8, typical corner, `signoff sim build/datasheet/datasheet.toml
-ds_sweep --corner tt`, extracted, commit 230a60c with uncommitted changes.
+ds_sweep --corner tt`, extracted, commit 27667ee, clean.
 
 ![NF against code at 1.8 GHz](datasheet_nf.png)
 
 NF at 1.8 GHz against code, typical corner, transistors from `signoff sim
-build/datasheet/datasheet.toml ds_noise --corner tt`, extracted, commit 230a60c with uncommitted
-changes and the model from `signoff sim signoff/goosteer.toml model --corner tt`, model, commit
-230a60c with uncommitted changes.
+build/datasheet/datasheet.toml ds_noise --corner tt`, extracted, commit 27667ee, clean and the model
+from `signoff sim signoff/goosteer.toml model --corner tt`, model, commit 27667ee, clean.
 
 ![Output balance against frequency at each corner](datasheet_balance.png)
 
 Output balance at code 8 against frequency at each corner, from `signoff sim
-build/datasheet/datasheet.toml ds_sweep` at that corner, extracted, commit 230a60c with uncommitted
-changes. The limits hold at 1.8 GHz (grey line) for codes 1 to 8. The sign-off adds mismatch samples
-at each corner, which these curves leave out.
+build/datasheet/datasheet.toml ds_sweep` at that corner, extracted, commit 27667ee, clean. The
+limits hold at 1.8 GHz (grey line) for codes 1 to 8. The sign-off adds mismatch samples at each
+corner, which these curves leave out.
 
 ## Layout
 
