@@ -257,6 +257,9 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
 
 ## Model
 
+Figures in these notes come from the model bench at one corner through `signoff sim` on the
+extracted core, while the model was being written.
+
 - **NF 0.04 high from the stage's noise.** The first model read the stage's noise currents at x
   and y and their sum, which gives only the real part of their correlation, and put the
   matching devices at 0.448 of F against 0.411 at tt. Fix: the noise deck also reads
