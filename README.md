@@ -156,7 +156,11 @@ run with the core extracted. The codes and stab benches solve one operating poin
 and start every later one from it (benches/warm_start.sp); before that every operating point
 stepped gmin and the whole run took 125 CPU minutes (commit 9bc96d0), codes 76 and stab 20 of
 them. `make test` also runs the block benches at tt, about 7 minutes, most of it
-benches/blocks/cmfb_loop.sp.
+benches/blocks/cmfb_loop.sp. The clean-clone CI run (`bash .ci/run` with an empty HOME) of
+commit a5038f7 took 18.3 minutes of wall time on 8 cores and 67 CPU minutes, with 134 tests
+passed, both configurations SIGNOFF OPEN on the items of signoff/pending, every planted fault
+caught, and the nine block benches run. On a 2-core machine that is about 45 minutes, inside
+CI's 120.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|
