@@ -33,7 +33,7 @@ def operating_point(log, vdd):
     return op
 
 
-def read_tables(folder, stem, vectors, chunk=40, parts=len(decks.AC)):
+def read_tables(folder, stem, vectors, chunk=decks.CHUNK, parts=len(decks.AC)):
     """Every AC analysis's tables, joined along frequency, each vector times its sign."""
     frequencies, data = [], {name: [] for name, _ in vectors}
     for part in range(parts):

@@ -16,6 +16,8 @@ GRID = 21
 GROUND_NETS = sorted(extraction.GROUNDS - {"0"} - {f"t{pin}" for pin in range(8)})
 CELLS = [f"{bank}{cell}" for bank in ("ap", "an") for cell in range(8)]
 NOISE_CELL = 3
+# vectors a wrdata line, which keeps the deck's lines short
+CHUNK = 40
 
 
 def includes(header_path, netlist_path, root):
@@ -48,6 +50,12 @@ def circuit(header_path, netlist_path, root):
                   f'let density = onoise_spectrum\necho "noise_{net} = $&density"', "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tables(stem, part, vectors):
+    """wrdata lines writing VECTORS (name, expression, sign) to STEM{PART}_{index}.txt, CHUNK at a time."""
+    return [f"wrdata {stem}{part}_{start // CHUNK}.txt " + " ".join(vector for _, vector, _ in vectors[start:start + CHUNK])
+            for start in range(0, len(vectors), CHUNK)]
 
 
 def feedback_resistor(core):
@@ -157,11 +165,7 @@ def admittances(header_path, netlist_path, root, core, op):
     vectors = [(name, f"i({source})", -1) for name, source in deck.currents] + [(*pair, 1) for pair in deck.voltages]
     control = []
     for part, analysis in enumerate(AC):
-        control.append(analysis)
-        for start in range(0, len(vectors), 40):
-            chunk = vectors[start:start + 40]
-            control.append(f"wrdata admittance{part}_{start // 40}.txt " + " ".join(vector for _, vector, _ in chunk))
-        control.append("destroy all")
+        control += [analysis, *tables("admittance", part, vectors), "destroy all"]
     return deck.text(control), [(name, sign) for name, _, sign in vectors]
 
 
@@ -357,6 +361,5 @@ def mismatch(header_path, netlist_path, root, core, op):
     control = ["option keepopinfo", MISMATCH_AC]
     for source in ("real", "ideal"):
         control.append(f'let level = -op1.i(vstage_{source}_x_supply)\necho "stage_current_{source} = $&level"')
-    for start in range(0, len(vectors), 40):
-        control.append(f"wrdata mismatch0_{start // 40}.txt " + " ".join(vector for _, vector, _ in vectors[start:start + 40]))
+    control += tables("mismatch", 0, vectors)
     return deck.text(control), [(name, sign) for name, _, sign in vectors]

@@ -70,8 +70,8 @@ class Network:
         y += 1j * self.omega[:, None, None] * self.wiring[None, :, :]
 
         def stamp(block, nodes):
-            index = [NODE[node] for node in nodes]
-            y[:, np.ix_(index, index)[0], np.ix_(index, index)[1]] += block
+            rows, columns = np.ix_([NODE[node] for node in nodes], [NODE[node] for node in nodes])
+            y[:, rows, columns] += block
 
         def shunt(node, admittance):
             y[:, NODE[node], NODE[node]] += admittance
