@@ -26,29 +26,35 @@ xbleed xdut.xbias.vng 0 0 rppd w=0.5u l=480u b=0
 
 * The working state comes from the operating point at full supply, and the reference must also
 * lie in its design range (30 to 150 uA a branch), so a core that stays dead through the ramp
-* can never pass by agreeing with its own end value.
+* can never pass by agreeing with its own end value. vbm must also settle within 10 mV of its
+* operating point, which holds the matching stage's current within about 7%, so a stage left
+* off by its servo fails while the reference and the outputs look normal.
 .control
 op
 let rcore = v(xdut.xbias.core_source)/@n.xdut.xbias.xmcn2.nsg13_lv_nmos[ids]
 let iref_op = @n.xdut.xbias.xmcn2.nsg13_lv_nmos[ids]
 let vcm_op = v(xdut.vcm)
-save vdd outp outn xdut.vcm xdut.xbias.core_source
+let vbm_op = v(xdut.vbm)
+save vdd outp outn xdut.vcm xdut.vbm xdut.xbias.core_source
 * A 10 ns step, since at 20 ns ngspice stopped at ss_cold 89 us into the ramp with timestep too small.
 tran 10n 120u 0 10n uic
 let iref = v(xdut.xbias.core_source)/op1.rcore
 let last = length(time) - 1
 let iref_ua = 1e6*iref[last]
 let iref_op_ua = 1e6*op1.iref_op
+let vbm_error_mv = 1000*(v(xdut.vbm)[last] - op1.vbm_op)
 let offset_p_mv = 1000*(v(outp)[last] - v(xdut.vcm)[last])
 let offset_n_mv = 1000*(v(outn)[last] - v(xdut.vcm)[last])
 echo "iref_ua = $&iref_ua"
 echo "iref_op_ua = $&iref_op_ua"
 echo "offset_p_mv = $&offset_p_mv"
 echo "offset_n_mv = $&offset_n_mv"
+echo "vbm_error_mv = $&vbm_error_mv"
 
 let working = (iref_ua gt 30) and (iref_ua lt 150) and (abs(iref_ua - iref_op_ua) lt 0.02*iref_op_ua)
-let working = working and (abs(offset_p_mv) lt 50) and (abs(offset_n_mv) lt 50)
+let working = working and (abs(offset_p_mv) lt 50) and (abs(offset_n_mv) lt 50) and (abs(vbm_error_mv) lt 10)
 let away = (abs(iref - iref[last]) gt 0.02*iref[last]) or (abs(v(outp) - v(outp)[last]) gt 0.03) or (abs(v(outn) - v(outn)[last]) gt 0.03)
+let away = away or (abs(v(xdut.vbm) - v(xdut.vbm)[last]) gt 0.01)
 let last_away = vecmax(away*time)
 let ready = 1e6*max(last_away - 100u, 0)
 if working

@@ -69,20 +69,20 @@ xryb vcm1_foot vss vss rppd w=0.5u l=17.4u b=0           ; divider bottom, 9 koh
 xmmcp vcm1 vpg vdd vdd sg13_lv_pmos w=1.2u l=1u ng=1      ; 0.15 core branch
 xmmcd vcm1 vcm1 vcm1_foot vss sg13_lv_nmos w=0.36u l=0.13u ng=1  ; the Mn1 cascode at its current density
 
-* matching-stage replica, 1/16 of lnta_match
-xmrp yr vbm vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2      ; Mp1 / 16
-xmrc yr vcm1 replica_drain vss sg13_lv_nmos w=4.5u l=0.13u ng=2      ; Mn1 cascode / 16
-xmrn replica_drain yr vss vss sg13_lv_nmos w=4u l=0.13u ng=2       ; Mn1 / 16, diode through its cascode like Mn1 through Rf
+* matching-stage replica, Mp1 / 4
+* The replica carries its target exactly and the servo holds its drain at ycopy,
+* so Mp1r sits at the stage's own operating point and only its mismatch against
+* Mp1 reaches the stage current. The target is long and wide, from the master.
+xmrp yr vbm vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8      ; Mp1 / 4
+xmrs yr vn_long vss vss sg13_lv_nmos w=48u l=1u ng=24    ; 12 master branches, about 1.8 mA in Mn1 at tt
 
-* replica current servo
-* The replica current is copied out of Mn1r, turned round in a PMOS mirror and
-* compared with a master sink at vbm. vbm is the only high-impedance node of the
-* loop, so its decoupling cap is the dominant pole.
-xmqn servo_drain yr vss vss sg13_lv_nmos w=2u l=0.13u ng=1       ; half of Mn1r
-xmqc servo_gate vcm1 servo_drain vss sg13_lv_nmos w=1.5u l=0.13u ng=1    ; keeps xmqn at the replica drain level
-xmqd servo_gate servo_gate vdd vdd sg13_lv_pmos w=12u l=1u ng=6         ; turn-round diode
-xmqm vbm servo_gate vdd vdd sg13_lv_pmos w=12u l=1u ng=6        ; matched to xmqd
-xmqs vbm vn_long vss vss sg13_lv_nmos w=6.4u l=1u ng=4      ; 1.6 master branches, about 1.8 mA in Mn1 at tt
+* replica servo
+* An NMOS pair compares yr with ycopy and drives vbm, the loop's dominant pole.
+xmap servo_mirror yr servo_tail vss sg13_lv_nmos w=4u l=1u ng=2      ; yr side, on the diode
+xman vbm ycopy servo_tail vss sg13_lv_nmos w=4u l=1u ng=2            ; ycopy side, drives vbm
+xmad servo_mirror servo_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2   ; mirror diode
+xmam vbm servo_mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=2            ; mirror output
+xmat servo_tail vn_long vss vss sg13_lv_nmos w=2.4u l=1u ng=1        ; 20 uA tail from the master
 
 * vcm divider, 0.48 VDD
 xrvt vdd vcm vss rppd w=0.5u l=80u b=0               ; 41.6 kohm, 15 uA at 1.2 V
@@ -112,4 +112,5 @@ xwyr yr vss cparasitic c=3f
 xwycopy ycopy vss cparasitic c=3f
 xwycopyd ycopy_drain vss cparasitic c=1f
 xwsense sense vss cparasitic c=2f
+xwservo servo_mirror vss cparasitic c=2f
 .ends

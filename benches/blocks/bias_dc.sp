@@ -58,7 +58,7 @@ end
 let iref_ua = 1e6 * @n.xbias.xmcn1.nsg13_lv_nmos[ids]
 let iunit_ua = 1e6 * @n.xbias.xmbn.nsg13_lv_nmos[ids]
 let gm_unit_ms = 1e3 * @n.xbias.xmbn.nsg13_lv_nmos[gm]
-let imatch_ma = 1e3 * 16 * @n.xbias.xmrn.nsg13_lv_nmos[ids]
+let imatch_ma = 1e3 * 4 * abs(@n.xbias.xmrp.nsg13_lv_pmos[ids])
 let icore_ua = 1e6 * (@n.xbias.xmcn1.nsg13_lv_nmos[ids] + @n.xbias.xmcn2.nsg13_lv_nmos[ids])
 let itail_ua = 1e6 * @n.xbias.xmtp.nsg13_lv_pmos[ids]
 let istartup_na = 1e9 * (abs(@n.xbias.xmskick.nsg13_lv_nmos[ids]) + abs(@n.xbias.xmsup.nsg13_lv_pmos[ids]))
@@ -79,16 +79,15 @@ let vdd_v = v(vdd)
 let vtail_v = v(vtail)
 print vbn_v vcn_v vcp_v vcm1_v vbm_v vcm_v vtail_v
 
-* input device drain levels: unit replica, cascode gate feet, matching replica
+* input device drain levels: unit replica, cascode gate feet, matching-stage copies
 let vds_n_v = v(xbias.unit_drain)
 let vcn_foot_v = v(xbias.vcn_foot)
 let vcp_head_v = v(vdd) - v(xbias.vcp_head)
-let vds_mn1_v = v(xbias.replica_drain)
 let yr_v = v(xbias.yr)
 let ycopy_v = v(xbias.ycopy)
 let vcm1_foot_v = v(xbias.vcm1_foot)
 let vcm1_headroom_v = v(vdd) - v(vcm1)
-print vds_n_v vcn_foot_v vcp_head_v vds_mn1_v yr_v ycopy_v vcm1_foot_v vcm1_headroom_v
+print vds_n_v vcn_foot_v vcp_head_v yr_v ycopy_v vcm1_foot_v vcm1_headroom_v
 
 * supply drift of the core: gm R of the unit copy at 1.08 and 1.32 V, this corner's process and temperature
 alter vsupply dc = 1.08

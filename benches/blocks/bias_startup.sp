@@ -84,12 +84,14 @@ print iref_final_ua
 let low_ua = 30
 let high_ua = 150
 let in_range = (op1.iref_op_ua gt low_ua) & (op1.iref_op_ua lt high_ua) & (iref_final_ua gt low_ua) & (iref_final_ua lt high_ua)
+* vbm must also settle within 10 mV, which holds the stage current within about 7 %
 let error = abs(iref_ua - op1.iref_op_ua) / op1.iref_op_ua
+let bad = (error gt 0.02) | (abs(v(vbm) - op1.vbm_op) gt 0.01)
 let last_bad = -1
 let first_up = -1
 let index = 0
 while index lt npoints
-  if error[index] gt 0.02
+  if bad[index]
     let last_bad = index
   end
   if (first_up lt 0) & (iref_ua[index] gt 0.5 * op1.iref_op_ua)
