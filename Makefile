@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 JOBS ?= 2
 BLOCKS := $(wildcard benches/blocks/*.sp)
 
-.PHONY: main sim test requirements pytest signoff layout extract picture blocks crossed iip3 datasheet clean
+.PHONY: main sim test requirements pytest signoff layout extract picture blocks crossed skewed iip3 blocker datasheet clean
 
 # The main job: the whole circuit in the time domain at the typical corner
 main: extract
@@ -68,6 +68,13 @@ blocks:
 crossed:
 	$(PYTHON) scripts/crossed.py --jobs $(JOBS)
 
+# Stability, balance and start-up of the whole circuit at sf and fs with the core extracted, and the loops' gate-bias
+# range from their block bench, outside sign-off (recorded in doc/skewed_corners.md); writes build/skewed/table.md.
+# It fails when a run fails or prints no figure, when signoff simulated the core's schematic, or when circuits/
+# changed during the run.
+skewed: extract
+	$(PYTHON) scripts/skewed.py --jobs $(JOBS)
+
 # Two-tone IIP3 at code 8, tt and ss_hot, on the extracted core, outside sign-off (recorded in Two-tone IIP3, Results).
 # The bench goes into a copy of the configuration so that sign-off never runs it. A corner fails when its run
 # fails, prints no iip3_dbm, or simulated the core's schematic.
@@ -82,6 +89,24 @@ iip3: extract
 	  if [ $$status -ne 0 ]; then echo "iip3: the CORNER run failed" >&2; exit 1; fi; \
 	  if ! grep -Eq "iip3_dbm=-?[0-9]" $$log; then echo "iip3: the CORNER run printed no iip3_dbm" >&2; exit 1; fi; \
 	  if grep -q "^Not a sign-off. Schematic of.*lnta_core" $$log; then echo "iip3: the CORNER run simulated the core schematic" >&2; exit 1; fi'
+
+# Blocker transient at code 8, a -15 dBm tone at 1.8 and at 0.9 GHz, on the extracted core, outside sign-off
+# (recorded in doc/blocker.md). As for iip3, the bench goes into a copy of the configuration. A run fails when
+# it fails, prints no drop, range or recovery figure, or simulated the core's schematic.
+BLOCKER_CORNERS ?= tt ss_hot ss_cold
+blocker: extract
+	mkdir -p build/blocker
+	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "blocker"' 'deck = "benches/blocker.sp"' \
+	  'post = "python3 scripts/blocker.py $$SIGNOFF_DIR"' 'minutes = 60'; } > build/blocker/goosteer.toml
+	for corner in $(BLOCKER_CORNERS); do printf '%s %s\n' $$corner 1800 $$corner 900; done | xargs -P $(JOBS) -L 1 bash -c ' \
+	  run=build/blocker/$$0_$${1}mhz; log=$$run.log; TIMEFORMAT="blocker $$0 $$1 MHz: %U s user, %S s system, %R s wall"; \
+	  rm -rf $$run; { time signoff sim build/blocker/goosteer.toml blocker --corner $$0 --at blocker_hz=$${1}e6 --out $$run; } > $$log 2>&1; \
+	  status=$$?; cat $$log; \
+	  if [ $$status -ne 0 ]; then echo "blocker: the $$0 $$1 MHz run failed" >&2; exit 1; fi; \
+	  for figure in drop_db range_mv dc_recovery_us gain_recovery_us; do \
+	    if ! grep -Eq " $$figure=-?[0-9]" $$log; then echo "blocker: the $$0 $$1 MHz run printed no $$figure" >&2; exit 1; fi; \
+	  done; \
+	  if grep -q "^Not a sign-off. Schematic of.*lnta_core" $$log; then echo "blocker: the $$0 $$1 MHz run simulated the core schematic" >&2; exit 1; fi'
 
 # doc/datasheet.md and its plots: sweeps at every corner and the model at tt through signoff, and the
 # tables of the last `signoff run` of $(CONFIG), which must be as new as the files it read
