@@ -14,9 +14,10 @@ import subprocess
 import sys
 import textwrap
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import benchlog
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/goosteer.toml")
@@ -26,7 +27,6 @@ BUILD = ROOT / "build" / "datasheet"
 SIGNOFF_RUN = ROOT / "build" / "signoff" / "goosteer"
 DOC = ROOT / "doc"
 
-PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SWEEP_COLUMNS = ("frequency", "gain_db", "s11_db", "outp_db", "outp_deg", "outn_db", "outn_deg")
 SWEEP_POINTS = 59
 SPOT_HZ = 1.8e9
@@ -76,19 +76,18 @@ class DatasheetError(Exception):
     pass
 
 
+def number(text, what):
+    return benchlog.number(text, what, DatasheetError)
+
+
+def parse_printed(text, what):
+    return benchlog.parse_printed(text, what, DatasheetError)
+
+
 # Configuration and run names
 
 def load_config(path):
-    """The configuration with its included files merged, as signoff reads it."""
-    data = tomllib.loads((ROOT / path).read_text())
-    included = data.pop("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        for key, value in load_config(Path(name)).items():
-            if isinstance(value, list):
-                data[key] = value + data.get(key, [])
-            else:
-                data.setdefault(key, value)
-    return data
+    return benchlog.load_config(ROOT, path)
 
 
 def git_state():
@@ -142,27 +141,8 @@ def parse_summary(text, bench, corner):
     return figures, more
 
 
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DatasheetError(f"{what} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise DatasheetError(f"{what} is {text}")
-    return value
 
 
-def parse_printed(text, what):
-    """Every 'name = value' line of a run's log; a name printed twice or a value that is no number fails."""
-    figures = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if not match:
-            continue
-        if match[1] in figures:
-            raise DatasheetError(f"{what}: {match[1]} is printed twice")
-        figures[match[1]] = number(match[2], f"{what}: {match[1]}")
-    return figures
 
 
 def bench_figures(text, log_text, bench, corner):

@@ -7,11 +7,11 @@ Usage: scripts/two_tone.py [--plain] FOLDER, which holds two_tone_plan.txt and t
 import argparse
 import math
 import operator
-import re
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+import benchlog
+
 PLAN = ("pin_dbm", "low_hz", "high_hz", "emf_v", "start_s", "window_s")
 
 # The output levels are given as power into the two 50 ohm loads in series.
@@ -32,19 +32,7 @@ class Failed(Exception):
 
 
 def read_plan(path):
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise Failed(f"no plan: {error}") from None
-    plan = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match[1] in PLAN:
-            plan[match[1]] = number(match[2], path)
-    missing = [name for name in PLAN if name not in plan]
-    if missing:
-        raise Failed(f"{path} lacks {', '.join(missing)}")
-    return plan
+    return benchlog.read_plan(path, PLAN, Failed)
 
 
 def read_samples(path):
@@ -68,10 +56,7 @@ def read_samples(path):
 
 
 def number(word, path):
-    try:
-        return float(word)
-    except ValueError:
-        raise Failed(f"{path}: {word!r} is not a number") from None
+    return benchlog.number(word, path, Failed)
 
 
 def window(plan, times, values):
