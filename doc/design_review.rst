@@ -4,8 +4,9 @@ Design review
 Before design work the plan was checked against the requirements alone, by hand calculation from
 the kit's model parameters and with no circuit simulation. A second reading of the plan added
 cases 12 and 13. Cases 14 to 24 come from measurements of the first cut and a review of the
-revised plan, and cases 25 to 28 from a review of the drawn core. Every fix below is in the
-architecture, except where a row says it is open, and no limit of the specification was eased.
+revised plan, cases 25 to 28 from a review of the drawn core, and cases 29 to 32 from a hand
+review of the balance revision. Every fix below is in the architecture, except where a row says
+it is open, and no limit of the specification was eased.
 The last column names the bench and figure, or the run, that shows each fix. Figures named here
 are judged by ``signoff run signoff/goosteer.toml`` at every corner unless the row says
 otherwise. The first-cut figures in
@@ -264,9 +265,53 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
        stage and the follower.
      - minor
      - No row binds beyond tt. The power is printed at every corner by the tran bench and by the
-       model bench from the whole circuit's operating point, and recorded in the README. The
-       follower's replica gate bias belongs to the balance revision and is not built yet.
+       model bench from the whole circuit's operating point, and recorded in the README. A
+       follower gate on vcm1 was tried in the balance revision and not kept (doc/failures.md).
      - ``tran.power_mw`` and ``model.power_mw`` at every corner.
+   * - 29
+     - The held abs(y/x) of 5.345 was ss_hot's own peak, where a stage device leaves saturation,
+       so a two-tone y peak of about 120 mV or a few mV of supply drop would cut the gain.
+     - serious
+     - Not closed. abs(y/x) at 100 MHz peaks at 5.25 near 1.6 mA at ss_hot (schematic), limited
+       by Mn1's margin, since y sits at Mn1's Vgs. The kept bias runs ss_hot at 1.31 mA, where
+       abs(y/x) is 5.13, 2.3% under the peak, with Mn1 at 61 mV, its cascode at 169 mV and Mp1
+       at 160 mV over Vdsat. A lower held value starves S11 at ss_cold (doc/failures.md, Balance
+       revision), so the 10% margin stays open in signoff/pending. The model already takes the
+       stage's 21 by 21 point x-y sweep at every corner, ss_hot included, for IIP3.
+     - benches/blocks/stage_hold.sp at ss_hot (``scripts/blocksim``), the model bench's
+       ``model.iip3_dbm`` at ss_hot.
+   * - 30
+     - The balance budget did not add up to the row.
+     - serious
+     - The budget was recomputed on the kept bias: the stage current's sigma is 3.5 to 3.9%
+       (bias_match.sp, eight seeds), which with cells and loops gives 0.15 to 0.25 dB of sigma a
+       code, but the corners still spread the code-8 balance from -1.05 dB (ff_cold) to
+       +1.57 dB (ss_hot) at 1.8 GHz (schematic, stage_hold.sp), against the 0.3 dB line. Three
+       references that hold abs(y/x) were tried and none fits S11 at ss_cold and the ceiling at
+       ss_hot together (doc/failures.md). The row stays open in signoff/pending.
+     - ``codes.imbalance_db`` at every corner with 20 samples, extracted, and the model bench's
+       balance by corner.
+   * - 31
+     - A copy of Mp1 whose drain sat at its own Vsg saw a Vds that moved 0.24 V between supply
+       corners.
+     - serious
+     - The replica is now Mp1/4 carrying its target exactly, with an NMOS pair holding its drain
+       at ycopy, a copy of y at Mn1's density, and driving vbm. Only Mp1r's offset against Mp1
+       reaches the stage, 3.5 to 3.9% sigma against 9.6% before. The target still comes from the
+       main constant-gm core, so the stage current does not hold abs(y/x) over the corners; the
+       references that did are in doc/failures.md.
+     - benches/blocks/stage_hold.sp (abs(y/x) at 100 MHz, stage current, least stage margin) at
+       each corner through ``scripts/blocksim``, in ``make blocks``; bias_match.sp with seeds.
+   * - 32
+     - A second self-biased loop for the stage could sit at zero current while the main
+       reference and the outputs look normal.
+     - serious
+     - The kept servo has no zero state of its own: its target and tail come from the main
+       core's master. The start-up row now also requires vbm within 10 mV of its operating
+       point, about 7% of the stage current, so a stage left off fails it. The weak-inversion
+       reference that was tried had its own kick from the main core, and with the kick removed
+       the start-up block bench printed no ready time at tt.
+     - ``startup.ready_us`` at every corner; benches/blocks/bias_startup.sp.
 
 Cases the first review worked through and found to hold: power (6.7 mW typical), the matching
 loop's least abs(1 + T) with the bond wire and pad, the start-up time constants, gain at ss_hot,

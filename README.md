@@ -29,55 +29,59 @@ Code 0 turns both banks off while the matching stage, the bias and the loops sta
 
 The schematic column comes from `signoff run signoff/goosteer.toml` on 2026-12-20 at commit
 9377b38, with every block as schematic, Ceq at 0.95 pF and the earlier cascode gate levels. The
-extracted column and the tt column come from `signoff run signoff/goosteer.toml` on 2026-12-20 at
-commit a7ddcc8, with lnta_core extracted from its layout (see Layout below), Ceq at 0.73 pF, and
-lnta_bias and lnta_cmfb as schematics. The transistor figures of that run equal those of the
-earlier extracted run at 34cbf8f, since no circuit changed between them. Each figure is the worst over the five corners and, for the
-codes rows, over 20 mismatch samples at each corner; the tt column is the worst of the 20 samples
-at tt.
+extracted column and the tt column come from `signoff run signoff/goosteer.toml` on 2026-12-20
+with the circuit and bench files of commit ff84260 (run before they were committed), with
+lnta_core extracted from its layout (see Layout below) and lnta_bias and lnta_cmfb as
+schematics. Each figure is the worst over the five corners and, for
+the codes rows, over 20 mismatch samples at each corner; the tt column is the worst of the 20
+samples at tt.
 
 | Row | Limit | tt | Worst, schematic | Worst, extracted | Where (extracted) | Status |
 |---|---|---|---|---|---|---|
-| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 12.69 | 9.42 | 10.54 | ss_hot | met |
-| S11, codes 0 to 8 | at most -8 dB | -12.10 | -8.77 | -9.26 | ss_hot | met |
-| Step error, 1.8 GHz | at most 1 dB | 0.81 | 0.77 | 0.85 | ss_cold, sample 10 | met |
-| Gain range G(8) - G(1) | at least 17 dB | 17.25 | 17.29 | 17.21 | ss_cold, sample 10 | met |
-| Output gain imbalance | at most 1 dB | 1.12 | 2.52 | 2.80 | ss_hot, sample 3 | missed, open |
-| Output phase imbalance | at most 10 deg | 5.14 | 9.63 | 6.35 | ss_hot, sample 8 | met |
+| Gain, code 8, 0.6 to 2.7 GHz | at least 9 dB | 12.68 | 9.42 | 10.54 | ss_hot | met |
+| S11, codes 0 to 8 | at most -8 dB | -12.04 | -8.77 | -9.23 | ss_hot | met |
+| Step error, 1.8 GHz | at most 1 dB | 0.78 | 0.77 | 0.82 | ss_cold, sample 10 | met |
+| Gain range G(8) - G(1) | at least 17 dB | 17.28 | 17.29 | 17.24 | ss_cold, sample 10 | met |
+| Output gain imbalance | at most 1 dB | 0.91 | 2.52 | 2.52 | ss_hot, sample 3 | missed, open |
+| Output phase imbalance | at most 10 deg | 4.32 | 9.63 | 5.59 | ss_hot, sample 3 | met |
 | NF, code 8, 1.8 GHz | at most 4.5 dB | 3.48 | 4.42 | 4.23 | ss_hot | met |
 | NF stretch, typical | at most 3.5 dB | 3.48 | 3.62 | 3.48 | tt | met (stretch) |
 | Transient gain, code 8, -30 dBm tone | at least 9 dB | 13.92 | 11.33 | 12.15 | ss_hot | met |
-| Supply power, code 8 | at most 14 mW | 11.92 | 11.91 | 11.92 | tt | met |
+| Supply power, code 8 | at most 14 mW | 12.15 | 11.91 | 12.15 | tt | met |
 | Output loop phase margin, codes 0 to 8 | at least 45 deg | 69.2 | 63.0 | 62.7 | ff_cold | met |
 | Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | 1.010 | ff_cold | met |
-| Start-up after a 100 us ramp | at most 10 us | 0.52 | 2.94 | 2.54 | ss_hot | met |
-| Output offset from vcm (project row) | at most 30 mV | 13.9 | 17.5 | 20.2 | ff_cold, sample 17 | met |
-| IIP3, code 8 (model) | at least -10 dBm | +1.76 | | -1.77 | ss_hot | met |
+| Start-up after a 100 us ramp | at most 10 us | 0.51 | 2.94 | 2.54 | ss_hot | met |
+| Output offset from vcm (project row) | at most 30 mV | 18.1 | 17.5 | 24.2 | ff_cold, sample 5 | met |
+| IIP3, code 8 (model) | at least -10 dBm | +1.83 | | -1.73 | ss_hot | met |
 | Model against transistors, code-8 gain | at most 0.5 dB | 0.007 | | 0.010 | ff_hot | met |
 
-Each output loop drives its bank's PMOS gate bias, so the loops hold every output within 21 mV
+Each output loop drives its bank's PMOS gate bias, so the loops hold every output within 25 mV
 of vcm under mismatch, and the step error, range and phase rows close. The output gain balance is
-the one transistor row still missed: abs(Av) times the follower's gain moves about 2.4 dB from
-ff_cold to ss_hot, and three recorded attempts (doc/failures.md) did not hold it. The drawn core's
-wiring on outp (about 190 fF) works like a larger Ceq, so Ceq was cut from 0.95 to 0.73 pF once
-the core was drawn, which gave gain and NF back at ss_hot. The cascode gate levels then moved
-toward the cascodes, which gave the cell devices 60 mV of headroom at ss_hot and 0.15 dB more
-gain there, for 0.04 dB of step error and range. The planted An-from-x fault (schematic and layout
-patched together) fails the gain row at 2.83 dB, at ss_hot.
+the one transistor row still missed. Without mismatch the code-8 outputs stand from -1.02 dB
+(ff_cold) to +1.68 dB (ss_hot) apart at 1.8 GHz, because abs(Av) times the follower's gain moves
+with the corner, and at ss_hot the stage's abs(y/x) sits within 2.3% of its ceiling, so more
+stage current cannot lift the An side there. The balance revision replaced the 1/16 replica and
+its copied current by a replica of Mp1 at a quarter size that carries a long target from the
+master exactly, while an NMOS pair holds its drain at a copy of y and drives vbm. That took the
+stage current's sigma from 6.5 to 11.8% down to 4.9 to 7.2% (model bench) and the worst sample
+from 2.80 to 2.52 dB. Three references that hold abs(y/x), and three re-centrings of the bank
+ratio, were tried and not kept, because each cost S11, NF or the phase row at another corner
+(doc/failures.md, Balance revision). The planted An-from-x fault (schematic and layout patched
+together) fails the gain row at 2.84 dB, at ss_hot.
 
 The IIP3 and agreement rows come from the Python model (model/, described in doc/model.md). Its
 model and transistor columns are the same run's model bench: the model is built from block
 simulations of the extracted core at each corner, and it agrees with the whole extracted circuit
 within 0.01 dB on gain and 0.07 dB on the output balance at every corner. A two-tone run on the
-transistors (`make iip3`, doc/iip3.md) gives -3.0 dBm at tt and -4.4 dBm at ss_hot, 2.6 to 4.8 dB
-below the model and 5.6 dB above the row. The planted unit-replica fault fails the IIP3 row at
--10.78 dBm, at ss_cold.
+transistors (`make iip3`, doc/iip3.md, before the balance revision) gives -3.0 dBm at tt and
+-4.4 dBm at ss_hot, 2.6 to 4.8 dB below the model and 5.6 dB above the row. The planted
+unit-replica fault fails the IIP3 row at -10.89 dBm, at ss_cold.
 
 Supply power at code 8 from the tran bench of the same run (the row binds at tt only):
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Power (mW) | 11.92 | 7.05 | 8.03 | 16.82 | 18.62 |
+| Power (mW) | 12.15 | 7.30 | 8.21 | 17.08 | 18.82 |
 
 ## Layout
 
@@ -118,8 +122,11 @@ Two commands do all the set-up on a fresh machine of the project's kind:
 While designing, `make sim BENCH=codes CORNER=ss_cold` runs one bench at one corner, and
 `make blocks CORNER=tt` runs the block benches in benches/blocks/ through scripts/blocksim, which
 fails a deck on any ngspice error or when it prints no figure (`make test` runs it at tt).
-`make iip3` runs the two-tone IIP3 of the whole circuit at tt and ss_hot and `make datasheet`
-remakes doc/datasheet.md and its plots from the last sign-off run, sweeps and the model. `make crossed` runs each block's shortest bench at the crossings of fast and slow
+`make iip3` runs the two-tone IIP3 of the whole circuit at tt and ss_hot, `make blocker` a -15 dBm
+blocker at 1.8 and 0.9 GHz at tt, ss_hot and ss_cold (doc/blocker.md), `make skewed` the loops,
+balance and start-up at the skewed process corners sf and fs (doc/skewed_corners.md), and
+`make datasheet` remakes doc/datasheet.md and its plots from the last sign-off run, sweeps and the
+model. `make crossed` runs each block's shortest bench at the crossings of fast and slow
 transistors and passives outside sign-off and writes build/crossed/table.md. `make layout` draws the
 core, `make extract` writes its merged extracted netlist, and `make picture` redraws doc/lnta_core.png.
 
@@ -136,13 +143,13 @@ signoff/pending.
 |---|---|
 | circuits/ | One block a file: lnta (top), lnta_core, lnta_match, lnta_follower, lnta_bank, lnta_gm_cell, lnta_bias, lnta_cmfb |
 | benches/ | The sign-off benches (band, codes, noise, tran, stab, startup), fixture.sp (source, bond wire, pad, loads, code pins) and warm_start.sp (one operating point solved from scratch, then handed on as nodesets) |
-| benches/blocks/ | Block benches with ideal neighbours, run by scripts/blocksim; headroom.sp prints every signal-path device's margin over Vdsat |
-| benches/iip3.sp, benches/datasheet/ | The two-tone deck of `make iip3` and the sweep decks of `make datasheet`, outside sign-off |
+| benches/blocks/ | Block benches with ideal neighbours, run by scripts/blocksim; headroom.sp prints every signal-path device's margin over Vdsat, stage_hold.sp the matching stage's abs(y/x), current and margins on its bias |
+| benches/iip3.sp, benches/blocker.sp, benches/datasheet/ | The two-tone deck of `make iip3`, the blocker deck of `make blocker` and the sweep decks of `make datasheet`, outside sign-off |
 | model/ | The Python model and its command bench (`python3 -m model.bench`), numpy only |
 | layout/ | lnta_core.tcl (the Magic script of the core), merge_fingers.py, extblock.py (EXTBlock on rppd) and picture.py |
 | signoff/ | goosteer.toml and lnta_core.toml, the locked limits files they include, and pending |
 | tests/ | Known-answer tests of the benches' measurements and of the model (tests/model/), with the stand-in circuits and cases in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | datasheet.md, model.md (the model and its agreement), iip3.md (the two-tone record), design_review.rst (the review table), failures.md (design failures, cause and fix), crossed_corners.md and lnta_core.png |
+| doc/ | datasheet.md, model.md (the model and its agreement), iip3.md (the two-tone record), blocker.md and skewed_corners.md (the blocker and skewed-process records), design_review.rst (the review table), failures.md (design failures, cause and fix), crossed_corners.md and lnta_core.png |
 
 ## Bench run times
 
@@ -160,7 +167,9 @@ benches/blocks/cmfb_loop.sp. The clean-clone CI run (`bash .ci/run` with an empt
 commit a5038f7 took 18.3 minutes of wall time on 8 cores and 67 CPU minutes, with 134 tests
 passed, both configurations SIGNOFF OPEN on the items of signoff/pending, every planted fault
 caught, and the nine block benches run. On a 2-core machine that is about 45 minutes, inside
-CI's 120.
+CI's 120. The sign-off run of the balance revision (the files of ff84260) took about 20 minutes
+of wall time, its spec check 652 s and its faults 247 s, on 8 cores that two other simulations
+shared; its CPU time was not taken.
 
 | Bench | Runs | Minutes | Longest run |
 |---|---|---|---|

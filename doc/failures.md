@@ -117,6 +117,57 @@ signoff/goosteer.toml` at commit 13e3114. Notes of the second cut name their ben
   0.45 of a copy of y, and the Mn1 cascode went from 48 to 72 um so that vcm1 stays below VDD
   at ss_cold.
 
+## Balance revision
+
+These notes come from the balance revision of the bias, after the core was drawn. Figures marked
+schematic are from `scripts/blocksim` runs of benches/blocks/stage_hold.sp and bias_match.sp
+(mismatch over seeds 1 to 8), figures marked extracted from `signoff sim` of one bench at one
+corner on the drawn core. Each attempt below changed a different lever, and none of them is kept.
+
+- **Stage reference from copies of Mn1 (attempt 1, bias topology).** A constant-gm loop inside
+  the replica servo: the replica's Mn1 copy against a copy K times wider over rppd of Rf's type,
+  so that gm Rf holds. With K = 2, Ap at four units and Rf at 440 ohm, the code-8 balance at
+  1.8 GHz stayed within -0.26 to +0.33 dB over the five corners and abs(y/x) at 100 MHz within
+  5.07 to 5.35 (schematic), a third of the spread before. Under mismatch the stage current ran
+  from 0.62 to 1.55 mA over eight seeds at tt (about 30% sigma, schematic), and 15.8% with
+  K = 4. With K = 1.5 the loop had no working point at ff_hot (8.3 mA). The loop's error is the
+  copies' offset over a few tens of mV (1/gm less the share of the degenerated copy), and
+  copies at the stage's density and 0.13 um have 4 to 7 mV of offset. Not kept.
+- **Weak-inversion reference (attempt 2, bias topology).** A beta multiplier on 2 um devices in
+  weak inversion over rppd, whose current follows T/R, held to 0.6% sigma. With it the stage
+  current ran at 0.63, 1.03, 0.92 and 1.47 of tt's at ss_cold, ss_hot, ff_cold and ff_hot, where
+  a held balance needs about 0.79, 1.1, 1.0 and 1.4, so the code-8 balance spread 1.1 to 1.4 dB
+  (schematic), and ss_cold, starved of gm, lost S11: -7.64 dB extracted with Rf at 500 ohm
+  (band, ss_cold) and -8.16 dB schematic with Rf at 400 ohm and a larger An unit, against
+  -10.79 dB schematic before. Blends of it with the main core cannot help, since both give
+  ss_cold about 0.63 of tt. Not kept.
+- **Re-centring the bank ratio (attempt 3, ratio and gain).** Ap at four units a cell (drawn,
+  DRC clean and LVS matched) with Rf at 440 ohm gave NF 4.66 dB at ss_hot extracted, and 4.48 dB
+  with Ceq back at its old value, where the phase balance reached 9.3 deg at tt before
+  mismatch. Ap at five units with Rf at 500 ohm cost S11 at ss_cold (-7.64 dB above). An An unit
+  of four input and five cascode fingers needs less abs(Av), and so a higher input resistance
+  at the same gm, which is S11 at ss_cold again. The follower's gate on vcm1 instead of vdd took
+  the supply out of Af (0.619 at ss_cold, 0.621 at ff_cold) and 1.5 mA out of the fast corners,
+  but Af still fell 0.3 dB at 85 C and the corner spread stayed at 0.56 dB. Not kept.
+- **What bounds the balance.** S11 at ss_cold needs the stage's gm near its old value there
+  (about 1.1 mA), and at ss_hot abs(y/x) peaks at 5.25 near 1.6 mA (schematic), where Mn1
+  leaves saturation. With five Ap units the ss_hot balance cannot fall below about +1.3 dB,
+  and a larger An unit needs less gain from the stage, which the S11 row does not allow at
+  ss_cold. The held value at ss_hot now sits 2.3% under the ceiling (5.13 at 1.31 mA), not
+  the 10% that the review asked for.
+- **Replica servo spread 9.6% under mismatch.** The stage current came from a 1/16 replica,
+  whose current was copied out by a half-size Mn1 copy, both 0.13 um. The replica is now Mp1/4
+  and carries a long-L target from the master (12 branches) exactly, while an NMOS pair holds
+  its drain at ycopy and drives vbm. The stage current's sigma fell to 3.9% at tt and 3.5% at
+  ss_hot (schematic, bias_match.sp, eight seeds) and to 4.9 to 7.2% over the corners in the model
+  bench (twenty samples), at about 0.2 mW more supply power at tt. The worst sample of the codes
+  row went from 2.80 to 2.52 dB (extracted, sign-off run of the files of ff84260). Kept.
+- **Stage reference started without its kick.** The weak-inversion reference left its zero
+  state by itself on the supply ramp, pulled out by its large PMOS gates, so the start-up bench
+  with the kick removed still printed a ready time. A 1 pF cap from vdd to its PMOS gate and
+  1 Mohm bleeds in the bench held it off, and without the kick the bench then printed no ready
+  time at tt. It went with attempt 2; the kept servo has no zero state of its own.
+
 ## Output loops
 
 - **Tian's method read T = 0 at the loop's port.** The loop senses and drives the same wire, so

@@ -93,31 +93,31 @@ operating point under a large signal, and every product above third order.
 
 ## Results at the five corners
 
-Figures from the model bench of `signoff run signoff/goosteer.toml` at commit a7ddcc8, with
+Figures from the model bench of `signoff run signoff/goosteer.toml` of the balance revision
+(the run recorded in the README), with
 lnta_core extracted from its layout and lnta_bias and lnta_cmfb as schematics. The transistor
 columns are the circuit deck of the same bench, code 8, without mismatch.
 
 | Corner | Gain at 1.8 GHz, model / transistors (dB) | Balance at 0.1 GHz, model / transistors (dB) | Balance at 1.8 GHz, model / transistors (dB) | Largest balance error (dB) |
 |---|---|---|---|---|
-| tt | 13.961 / 13.954 | +0.96 / +1.00 | -0.03 / -0.00 | 0.04 |
-| ss_cold | 13.068 / 13.065 | +2.28 / +2.30 | +0.95 / +0.97 | 0.02 |
-| ss_hot | 12.188 / 12.185 | +2.94 / +2.97 | +1.63 / +1.66 | 0.03 |
-| ff_cold | 15.192 / 15.184 | -0.48 / -0.42 | -1.18 / -1.15 | 0.06 |
-| ff_hot | 14.357 / 14.347 | +0.49 / +0.56 | -0.15 / -0.11 | 0.07 |
+| tt | 13.956 / 13.949 | +1.00 / +1.05 | +0.02 / +0.05 | 0.04 |
+| ss_cold | 13.086 / 13.083 | +2.13 / +2.15 | +0.77 / +0.80 | 0.03 |
+| ss_hot | 12.186 / 12.183 | +2.96 / +2.99 | +1.65 / +1.68 | 0.03 |
+| ff_cold | 15.183 / 15.175 | -0.36 / -0.30 | -1.06 / -1.02 | 0.06 |
+| ff_hot | 14.348 / 14.339 | +0.63 / +0.70 | +0.01 / +0.05 | 0.07 |
 
 The model agrees with the extracted transistors within 0.01 dB on code-8 gain and within 0.07 dB
-on the balance at every corner. The whole run took 9.9 minutes on 8 cores and 60 CPU minutes, of
-which the model bench took 9.7 (about 2 minutes a corner, half of it the twenty mismatch
-samples). The balance moves 4.1 dB at 0.1 GHz and 2.8 dB at 1.8 GHz from
+on the balance at every corner. The model bench takes about 2 CPU minutes a corner, half of it
+the twenty mismatch samples. The balance moves 3.3 dB at 0.1 GHz and 2.7 dB at 1.8 GHz from
 ff_cold to ss_hot in both, so the model shows the same split over corners as the transistors.
 
 | Corner | NF at code 8, model / noise bench (dB) | Rf | Matching devices | Follower | Ap bank | An bank | Loops | Input network |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.52 / 3.48 | 0.208 | 0.411 | 0.075 | 0.398 | 0.129 | 0.009 | 0.017 |
-| ss_cold | 3.07 / 3.04 | 0.167 | 0.330 | 0.063 | 0.328 | 0.119 | 0.009 | 0.013 |
+| tt | 3.52 / 3.48 | 0.208 | 0.410 | 0.075 | 0.398 | 0.129 | 0.009 | 0.017 |
+| ss_cold | 3.06 / 3.03 | 0.164 | 0.329 | 0.063 | 0.327 | 0.119 | 0.009 | 0.013 |
 | ss_hot | 4.27 / 4.23 | 0.254 | 0.500 | 0.106 | 0.568 | 0.212 | 0.016 | 0.020 |
-| ff_cold | 2.79 / 2.76 | 0.160 | 0.302 | 0.053 | 0.287 | 0.081 | 0.006 | 0.014 |
-| ff_hot | 3.89 / 3.84 | 0.243 | 0.444 | 0.087 | 0.500 | 0.143 | 0.010 | 0.021 |
+| ff_cold | 2.79 / 2.76 | 0.160 | 0.301 | 0.053 | 0.287 | 0.081 | 0.006 | 0.014 |
+| ff_hot | 3.89 / 3.85 | 0.245 | 0.442 | 0.088 | 0.501 | 0.144 | 0.011 | 0.021 |
 
 The shares are each term's addition to the noise factor. The bias term is under 4e-5 at every
 corner. The model's NF stands 0.03 to 0.05 dB above the noise bench of the same run. A per-device noise
@@ -129,13 +129,14 @@ its noise that returns through the gate net, but that was not checked.
 
 | Corner | IIP3, model (dBm) | IIP3, transistors, worse product (dBm) |
 |---|---|---|
-| tt | +1.76 | -3.02 |
-| ss_cold | -0.98 | |
-| ss_hot | -1.77 | -4.37 |
-| ff_cold | +5.29 | |
-| ff_hot | -0.24 | |
+| tt | +1.83 | -3.02 |
+| ss_cold | -1.28 | |
+| ss_hot | -1.73 | -4.37 |
+| ff_cold | +5.34 | |
+| ff_hot | -0.16 | |
 
-The transistor figures are the two-tone runs of doc/iip3.md at -25 dBm a tone. There the intercept
+The transistor figures are the two-tone runs of doc/iip3.md at -25 dBm a tone, made before the
+balance revision changed the replica servo (the stage current moved by under 2% at tt and ss_hot). There the intercept
 measured at -37 dBm is 2 dB higher at tt (-0.8 dBm), because higher orders already act at
 -25 dBm, which the model leaves out. The rest of the difference, about 2.6 dB at tt, is what the
 model leaves out above. Both products of the model are within 0.15 dB of each other, and the
@@ -152,25 +153,27 @@ and balance. A group is varied alone to see what it adds.
 
 | Corner | Worst balance, codes 1 to 8 (dB) | Worst phase (deg) | Worst step error (dB) | Least range (dB) | Stage current sigma (%) |
 |---|---|---|---|---|---|
-| tt | 0.83 | 4.33 | 0.57 | 17.49 | 8.2 |
-| ss_cold | 1.73 | 5.11 | 0.55 | 17.52 | 11.8 |
-| ss_hot | 2.18 | 5.40 | 0.55 | 17.51 | 8.7 |
-| ff_cold | 1.99 | 3.97 | 0.56 | 17.50 | 8.0 |
-| ff_hot | 0.93 | 4.79 | 0.61 | 17.45 | 6.5 |
+| tt | 0.69 | 3.75 | 0.63 | 17.43 | 5.0 |
+| ss_cold | 1.65 | 3.98 | 0.59 | 17.47 | 7.2 |
+| ss_hot | 2.32 | 4.67 | 0.61 | 17.45 | 4.9 |
+| ff_cold | 1.86 | 3.67 | 0.63 | 17.44 | 5.2 |
+| ff_hot | 0.79 | 4.75 | 0.69 | 17.38 | 5.0 |
 
 Sigma of the code-8 balance at 1.8 GHz over the twenty samples, in dB:
 
 | Corner | All | Stage current (bias block) | Stage devices | Follower | Cells | Unit bias (vbn) |
 |---|---|---|---|---|---|---|
-| tt | 0.28 | 0.31 | 0.18 | 0.05 | 0.06 | 0.03 |
-| ss_cold | 0.38 | 0.37 | 0.09 | 0.04 | 0.05 | 0.04 |
-| ss_hot | 0.25 | 0.24 | 0.12 | 0.06 | 0.05 | 0.03 |
-| ff_cold | 0.29 | 0.35 | 0.21 | 0.04 | 0.06 | 0.03 |
-| ff_hot | 0.27 | 0.33 | 0.22 | 0.07 | 0.06 | 0.02 |
+| tt | 0.24 | 0.27 | 0.19 | 0.06 | 0.06 | 0.03 |
+| ss_cold | 0.26 | 0.24 | 0.10 | 0.04 | 0.06 | 0.04 |
+| ss_hot | 0.20 | 0.20 | 0.13 | 0.07 | 0.05 | 0.03 |
+| ff_cold | 0.26 | 0.32 | 0.22 | 0.04 | 0.06 | 0.03 |
+| ff_hot | 0.26 | 0.32 | 0.23 | 0.08 | 0.07 | 0.02 |
 
-The stage current's own spread from the bias block (the replica, its servo and the mirror to vbm)
-is the largest shared source, 0.24 to 0.37 dB, and its 6.5 to 11.8% sigma is far above the 1.5% the
-balance budget allows. With ideal levels on vbm and vcm1 the stage current spreads by 0.5 to 2.8%.
+The stage current's own spread from the bias block is still the largest shared source, 0.20 to
+0.32 dB. The replica servo of the balance revision (Mp1/4 carrying a long target, its drain held
+at ycopy) brought its sigma from 6.5 to 11.8% down to 4.9 to 7.2%, still far above the 1.5% the
+balance budget allows, since what is left is the main core's own spread and Mp1r's offset
+against Mp1. With ideal levels on vbm and vcm1 the stage current spreads by 0.7 to 2.9%.
 The cells and the unit bias add about 0.05 dB, because every code of a sample moves alike, as the
 transistors show. "Stage current" is the sample with its bias over the same sample on ideal
 levels, so it and "stage devices" overlap and the groups do not add as squares to "All". The
@@ -181,8 +184,8 @@ in spread, not sample by sample.
 
 tests/faults/unit_replica_tenth.patch types the unit replica's current source in lnta_bias 1.2 um
 wide instead of 12 um, so vbn sets a tenth of the unit current and the cells run near weak
-inversion. The sign-off run above reports it caught by the IIP3 row at ss_cold (-10.78 dBm), with
--9.1 to -6.6 dBm at the other corners. Slips of a third gave -3.5 to -5.5 dBm and were not kept
+inversion. The sign-off run above reports it caught by the IIP3 row at ss_cold (-10.89 dBm), with
+up to -6.5 dBm at the other corners. Slips of a third gave -3.5 to -5.5 dBm and were not kept
 (doc/failures.md).
 
 ## Tests
