@@ -64,7 +64,7 @@ half the source EMF. Every figure below is taken at the corners of the sign-off:
 
 The table gives every row of the specification from `signoff run signoff/goosteer.toml`, whose
 report is of 2026-12-20. Every file that run read is unchanged since, and those files are exactly as
-in commit 27667ee. Its model rows at tt equal the model run of the gain control table. Min and max
+in commit 5c954ec. Its model rows at tt equal the model run of the gain control table. Min and max
 run over the corners above and, for the rows with mismatch, over every sample at each corner. Typ is
 the tt corner, or the mean of its samples. Worst is the figure held to the limit and where it was
 found. Extracted means lnta_core simulated from its extracted layout with lnta_bias and lnta_cmfb as
@@ -72,25 +72,25 @@ schematics. Model means the Python model at the same corner.
 
 | Characteristic | Limit | Min | Typ | Max | Unit | Worst | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| Gain, code 8, 0.6 to 2.7 GHz (least over the band) | at least 9 | 10.54 | 12.69 | 14.21 | dB | 10.54 at ss_hot | extracted | met |
-| S11, codes 0 to 8, 0.6 to 2.7 GHz (greatest) | at most -8 | -13.87 | -12.10 | -9.26 | dB | -9.26 at ss_hot | extracted | met |
-| Gain step error at 1.8 GHz, codes 1 to 7 | at most 1 | 0.20 | 0.53 | 0.85 | dB | 0.85 at ss_cold sample 10 | extracted | met |
-| Gain range G(8) - G(1) at 1.8 GHz | at least 17 | 17.21 | 17.55 | 17.98 | dB | 17.21 at ss_cold sample 10 | extracted | met |
-| Output gain imbalance at 1.8 GHz, codes 1 to 8 | at most 1 | 0.08 | 0.47 | 2.80 | dB | 2.80 at ss_hot sample 3 | extracted | missed, open |
-| Output phase imbalance at 1.8 GHz, codes 1 to 8 | at most 10 | 1.6 | 3.3 | 6.3 | deg | 6.3 at ss_hot sample 8 | extracted | met |
+| Gain, code 8, 0.6 to 2.7 GHz (least over the band) | at least 9 | 10.54 | 12.68 | 14.19 | dB | 10.54 at ss_hot | extracted | met |
+| S11, codes 0 to 8, 0.6 to 2.7 GHz (greatest) | at most -8 | -13.82 | -12.04 | -9.23 | dB | -9.23 at ss_hot | extracted | met |
+| Gain step error at 1.8 GHz, codes 1 to 7 | at most 1 | 0.19 | 0.53 | 0.82 | dB | 0.82 at ss_cold sample 10 | extracted | met |
+| Gain range G(8) - G(1) at 1.8 GHz | at least 17 | 17.24 | 17.55 | 18.02 | dB | 17.24 at ss_cold sample 10 | extracted | met |
+| Output gain imbalance at 1.8 GHz, codes 1 to 8 | at most 1 | 0.14 | 0.35 | 2.52 | dB | 2.52 at ss_hot sample 3 | extracted | missed, open |
+| Output phase imbalance at 1.8 GHz, codes 1 to 8 | at most 10 | 1.7 | 3.2 | 5.6 | deg | 5.6 at ss_hot sample 3 | extracted | met |
 | NF, code 8, 1.8 GHz | at most 4.5 | 2.76 | 3.48 | 4.23 | dB | 4.23 at ss_hot | extracted | met |
 | NF, code 8, 1.8 GHz, typical (stretch) | at most 3.5 | 3.48 | 3.48 | 3.48 | dB | 3.48 at tt | extracted | met (stretch) |
-| IIP3, code 8 | at least -10 | -1.8 | 1.8 | 5.3 | dBm | -1.8 at ss_hot | model | met |
+| IIP3, code 8 | at least -10 | -1.7 | 1.8 | 5.3 | dBm | -1.7 at ss_hot | model | met |
 | Model against transistors, code-8 gain at 1.8 GHz | at most 0.5 | 0.00 | 0.01 | 0.01 | dB | 0.01 at ff_hot | model | met |
 | Transient gain, code 8, 1.8 GHz tone at -30 dBm, typical | at least 9 | 13.92 | 13.92 | 13.92 | dB | 13.92 at tt | extracted | met |
-| Transient gain, code 8, 1.8 GHz tone at -30 dBm | at least 9 | 12.15 | 13.92 | 15.16 | dB | 12.15 at ss_hot | extracted | met |
-| Supply power, code 8 | at most 14 | 11.92 | 11.92 | 11.92 | mW | 11.92 at tt | extracted | met |
+| Transient gain, code 8, 1.8 GHz tone at -30 dBm | at least 9 | 12.15 | 13.92 | 15.15 | dB | 12.15 at ss_hot | extracted | met |
+| Supply power, code 8 | at most 14 | 12.15 | 12.15 | 12.15 | mW | 12.15 at tt | extracted | met |
 | Output loop phase margin, codes 1 to 8 | at least 45 | 62.7 | 69.2 | 80.2 | deg | 62.7 at ff_cold | extracted | met |
 | Input loop least abs(1 + T), 10 MHz to 30 GHz | at least 0.5 | 1.010 | 1.011 | 1.014 |  | 1.010 at ff_cold | extracted | met |
-| Start-up after a 100 us supply ramp | at most 10 | 0.26 | 0.52 | 2.54 | us | 2.54 at ss_hot | extracted | met |
-| Output offset from vcm, codes 1 to 8 (project row) | at most 30 | 0.8 | 6.9 | 20.2 | mV | 20.2 at ff_cold sample 17 | extracted | met |
+| Start-up after a 100 us supply ramp | at most 10 | 0.25 | 0.51 | 2.53 | us | 2.53 at ss_hot | extracted | met |
+| Output offset from vcm, codes 1 to 8 (project row) | at most 30 | 1.4 | 7.6 | 24.2 | mV | 24.2 at ff_cold sample 5 | extracted | met |
 
-The row 'Output gain imbalance at 1.8 GHz, codes 1 to 8' is missed: 2.80 dB at ss_hot sample 3
+The row 'Output gain imbalance at 1.8 GHz, codes 1 to 8' is missed: 2.52 dB at ss_hot sample 3
 against a limit of at most 1 dB. It stands open in the sign-off.
 
 ## Gain control
@@ -99,24 +99,24 @@ The gain is set by the thermometer pins t0 to t7. Code 0 turns both banks off wh
 stage, the bias and the output loops stay on, so the input match holds. The table gives each code at
 1.8 GHz and the typical corner. Balance is 20log10(abs(outp)/abs(outn)) and the phase of outp less
 that of outn less 180 degrees, both signed. The transistor figures come from `signoff sim
-build/datasheet/datasheet.toml ds_sweep --corner tt`, extracted, commit 27667ee, clean (gain, S11
+build/datasheet/datasheet.toml ds_sweep --corner tt`, extracted, commit 5c954ec, clean (gain, S11
 and balance) and `signoff sim build/datasheet/datasheet.toml ds_noise --corner tt`, extracted,
-commit 27667ee, clean (NF, with the loads' own noise removed and the source at 290 K). The model
-figures come from `signoff sim signoff/goosteer.toml model --corner tt`, model, commit 27667ee,
+commit 5c954ec, clean (NF, with the loads' own noise removed and the source at 290 K). The model
+figures come from `signoff sim signoff/goosteer.toml model --corner tt`, model, commit 5c954ec,
 clean. In that run the model gives an IIP3 of 1.8 dBm at code 8 and differs from the transistors by
 0.01 dB on code-8 gain at 1.8 GHz.
 
 | Code | Gain, model | Gain, transistors | NF, model | NF, transistors | S11, model | S11, transistors | Balance dB, model | Balance dB, transistors | Balance deg, model | Balance deg, transistors |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 0 | n/a | -44.18 | n/a | n/a | -17.10 | -16.96 | n/a | n/a | n/a | n/a |
-| 1 | -3.67 | -3.67 | 8.05 | 8.03 | -16.95 | -16.80 | 0.19 | 0.24 | 2.2 | 2.7 |
-| 2 | 2.28 | 2.28 | 5.89 | 5.87 | -16.80 | -16.66 | 0.16 | 0.20 | 2.3 | 2.7 |
-| 3 | 5.75 | 5.74 | 4.94 | 4.91 | -16.65 | -16.52 | 0.12 | 0.17 | 2.4 | 2.7 |
-| 4 | 8.19 | 8.18 | 4.40 | 4.37 | -16.51 | -16.38 | 0.09 | 0.13 | 2.4 | 2.8 |
-| 5 | 10.07 | 10.06 | 4.05 | 4.02 | -16.37 | -16.24 | 0.06 | 0.10 | 2.5 | 2.8 |
-| 6 | 11.59 | 11.59 | 3.81 | 3.78 | -16.23 | -16.11 | 0.03 | 0.07 | 2.6 | 2.9 |
-| 7 | 12.87 | 12.86 | 3.64 | 3.60 | -16.10 | -15.97 | 0.00 | 0.03 | 2.8 | 3.0 |
-| 8 | 13.96 | 13.95 | 3.52 | 3.48 | -15.96 | -15.84 | -0.03 | 0.00 | 2.9 | 3.1 |
+| 0 | n/a | -44.18 | n/a | n/a | -16.99 | -16.84 | n/a | n/a | n/a | n/a |
+| 1 | -3.67 | -3.68 | 8.05 | 8.03 | -16.83 | -16.69 | 0.24 | 0.29 | 2.3 | 2.8 |
+| 2 | 2.28 | 2.27 | 5.90 | 5.87 | -16.69 | -16.55 | 0.21 | 0.25 | 2.4 | 2.8 |
+| 3 | 5.74 | 5.74 | 4.94 | 4.92 | -16.54 | -16.41 | 0.18 | 0.22 | 2.5 | 2.8 |
+| 4 | 8.18 | 8.18 | 4.40 | 4.37 | -16.41 | -16.28 | 0.15 | 0.19 | 2.6 | 2.9 |
+| 5 | 10.06 | 10.06 | 4.05 | 4.02 | -16.27 | -16.15 | 0.11 | 0.15 | 2.6 | 3.0 |
+| 6 | 11.59 | 11.58 | 3.81 | 3.78 | -16.14 | -16.02 | 0.08 | 0.12 | 2.8 | 3.0 |
+| 7 | 12.86 | 12.86 | 3.64 | 3.61 | -16.01 | -15.89 | 0.05 | 0.08 | 2.9 | 3.1 |
+| 8 | 13.96 | 13.95 | 3.52 | 3.48 | -15.87 | -15.76 | 0.02 | 0.05 | 3.0 | 3.3 |
 
 ## Typical curves
 
@@ -126,24 +126,24 @@ the specification's limits.
 ![Gain against frequency for codes 1 to 8](datasheet_gain.png)
 
 Gain against frequency at codes 1 to 8, typical corner, `signoff sim build/datasheet/datasheet.toml
-ds_sweep --corner tt`, extracted, commit 27667ee, clean. The limit applies to code 8 across the
+ds_sweep --corner tt`, extracted, commit 5c954ec, clean. The limit applies to code 8 across the
 band.
 
 ![S11 against frequency for codes 0 to 8](datasheet_s11.png)
 
 S11 against frequency at codes 0 to 8, typical corner, `signoff sim build/datasheet/datasheet.toml
-ds_sweep --corner tt`, extracted, commit 27667ee, clean.
+ds_sweep --corner tt`, extracted, commit 5c954ec, clean.
 
 ![NF against code at 1.8 GHz](datasheet_nf.png)
 
 NF at 1.8 GHz against code, typical corner, transistors from `signoff sim
-build/datasheet/datasheet.toml ds_noise --corner tt`, extracted, commit 27667ee, clean and the model
-from `signoff sim signoff/goosteer.toml model --corner tt`, model, commit 27667ee, clean.
+build/datasheet/datasheet.toml ds_noise --corner tt`, extracted, commit 5c954ec, clean and the model
+from `signoff sim signoff/goosteer.toml model --corner tt`, model, commit 5c954ec, clean.
 
 ![Output balance against frequency at each corner](datasheet_balance.png)
 
 Output balance at code 8 against frequency at each corner, from `signoff sim
-build/datasheet/datasheet.toml ds_sweep` at that corner, extracted, commit 27667ee, clean. The
+build/datasheet/datasheet.toml ds_sweep` at that corner, extracted, commit 5c954ec, clean. The
 limits hold at 1.8 GHz (grey line) for codes 1 to 8. The sign-off adds mismatch samples at each
 corner, which these curves leave out.
 
