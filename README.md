@@ -164,9 +164,9 @@ and start every later one from it (benches/warm_start.sp); before that every ope
 stepped gmin and the whole run took 125 CPU minutes (commit 9bc96d0), codes 76 and stab 20 of
 them. `make test` also runs the block benches at tt, about 7 minutes, most of it
 benches/blocks/cmfb_loop.sp. The clean-clone CI run (`bash .ci/run` with an empty HOME) of
-commit a5038f7 took 18.3 minutes of wall time on 8 cores and 67 CPU minutes, with 134 tests
+commit 82da06d took 20.7 minutes of wall time on 8 cores and 78 CPU minutes, with 188 tests
 passed, both configurations SIGNOFF OPEN on the items of signoff/pending, every planted fault
-caught, and the nine block benches run. On a 2-core machine that is about 45 minutes, inside
+caught, and the ten block benches run. On a 2-core machine that is about 50 minutes, inside
 CI's 120. The sign-off run of the balance revision (the files of ff84260) took about 20 minutes
 of wall time, its spec check 652 s and its faults 247 s, on 8 cores that two other simulations
 shared; its CPU time was not taken.

@@ -161,7 +161,9 @@ corner on the drawn core. Each attempt below changed a different lever, and none
   its drain at ycopy and drives vbm. The stage current's sigma fell to 3.9% at tt and 3.5% at
   ss_hot (schematic, bias_match.sp, eight seeds) and to 4.9 to 7.2% over the corners in the model
   bench (twenty samples), at about 0.2 mW more supply power at tt. The worst sample of the codes
-  row went from 2.80 to 2.52 dB (extracted, sign-off run of the files of ff84260). Kept.
+  row went from 2.80 to 2.52 dB (extracted, sign-off run of the files of ff84260). The servo's
+  impedance at vbm peaks 0.77 dB over its low-frequency value at ff_cold, 0.23 dB at ff_hot and
+  none at tt and ss_cold (bias_dc.sp, schematic), so its loop keeps a healthy phase margin. Kept.
 - **Stage reference started without its kick.** The weak-inversion reference left its zero
   state by itself on the supply ramp, pulled out by its large PMOS gates, so the start-up bench
   with the kick removed still printed a ready time. A 1 pF cap from vdd to its PMOS gate and
