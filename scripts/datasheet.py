@@ -141,10 +141,6 @@ def parse_summary(text, bench, corner):
     return figures, more
 
 
-
-
-
-
 def bench_figures(text, log_text, bench, corner):
     """The figures of a run from its log, which must agree with signoff's summary line.
 

@@ -100,10 +100,6 @@ def write_config(corners):
 
 # Reading the runs
 
-
-
-
-
 def parse_summary(text, bench, label):
     """Signoff's line 'BENCH LABEL: name=value, ...' as {name: value}; anything unreadable fails."""
     head = f"{bench} {label}: "
