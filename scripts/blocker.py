@@ -49,10 +49,6 @@ class Failed(Exception):
     pass
 
 
-def number(word, path):
-    return benchlog.number(word, path, Failed)
-
-
 def read_plan(path):
     return benchlog.read_plan(path, PLAN, Failed)
 
