@@ -4,9 +4,10 @@ Design review
 Before design work the plan was checked against the requirements alone, by hand calculation from
 the kit's model parameters and with no circuit simulation. A second reading of the plan added
 cases 12 and 13. Cases 14 to 24 come from measurements of the first cut and a review of the
-revised plan, cases 25 to 28 from a review of the drawn core, and cases 29 to 32 from a hand
-review of the balance revision. Every fix below is in the architecture, except where a row says
-it is open, and no limit of the specification was eased.
+revised plan, cases 25 to 28 from a review of the drawn core, cases 29 to 32 from a hand review
+of the balance revision, and case 33 from a reading of the datasheet against the records of its
+runs. Every fix below is in the architecture, except where a row says it is open and in case 33,
+whose fix is in the datasheet. No limit of the specification was eased.
 The last column names the bench and figure, or the run, that shows each fix. Figures named here
 are judged by ``signoff run signoff/goosteer.toml`` at every corner unless the row says
 otherwise. The first-cut figures in
@@ -312,6 +313,12 @@ cases 3 and 13 are from the schematic block bench benches/blocks/core_ac.sp at t
        reference that was tried had its own kick from the main core, and with the kick removed
        the start-up block bench printed no ready time at tt.
      - ``startup.ready_us`` at every corner; benches/blocks/bias_startup.sp.
+   * - 33
+     - The datasheet's IIP3 was the model's, 2.6 to 4.8 dB above the two-tone run, and its
+       start-up times named no code or settling band.
+     - minor
+     - Both rows name their conditions, with notes beneath the table.
+     - doc/iip3.md, benches/startup.sp.
 
 Cases the first review worked through and found to hold: power (6.7 mW typical), the matching
 loop's least abs(1 + T) with the bond wire and pad, the start-up time constants, gain at ss_hot,

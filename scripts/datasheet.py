@@ -66,7 +66,8 @@ ROW_NAMES = {
     "power": "Supply power, code 8",
     "cmfb_stability": "Output loop phase margin, codes 1 to 8",
     "match_stability": "Input loop least abs(1 + T), 10 MHz to 30 GHz",
-    "startup": "Start-up after a 100 us supply ramp",
+    "startup": "Start-up after a 100 us supply ramp, code 8 (reference current within 2%, both outputs within "
+               "30 mV and vbm within 10 mV of their final levels)",
     "output_offset": "Output offset from vcm, codes 1 to 8 (project row)",
 }
 DIGITS = {"dB": 2, "dBm": 1, "deg": 1, "mV": 1, "mW": 2, "us": 2, "": 3}
@@ -678,6 +679,16 @@ schematics. Model means the Python model at the same corner.
         text += ("These rows gave no figure in that run: "
                  + ", ".join(f"{line['label']} ({line['reason']})" for line in unmeasured)
                  + ".\n\n")
+    text += """The IIP3 row is the model's, from each element's gm2 and gm3. A two-tone run on the
+transistors (`make iip3` at commit c6444e2, extracted, doc/iip3.md) gives -3.0 dBm at tt and
+-4.4 dBm at ss_hot, 2.6 to 4.8 dB below the model. It was not run at the other corners, and not
+again since the balance revision changed lnta_bias.
+
+Start-up is taken with a 250 kohm bleed on the reference gate standing for leakage. At code 0 only
+the two one-third trim cells close the output loops, so the outputs settle more slowly, and that
+case was not measured.
+
+"""
 
     text += f"""## Gain control
 

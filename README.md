@@ -50,7 +50,7 @@ samples at tt.
 | Supply power, code 8 | at most 14 mW | 12.15 | 11.91 | 12.15 | tt | met |
 | Output loop phase margin, codes 0 to 8 | at least 45 deg | 69.2 | 63.0 | 62.7 | ff_cold | met |
 | Input loop least abs(1 + T) | at least 0.5 | 1.011 | 1.010 | 1.010 | ff_cold | met |
-| Start-up after a 100 us ramp | at most 10 us | 0.51 | 2.94 | 2.54 | ss_hot | met |
+| Start-up after a 100 us ramp, code 8 (reference current within 2%, both outputs within 30 mV and vbm within 10 mV of their final levels) | at most 10 us | 0.51 | 2.94 | 2.54 | ss_hot | met |
 | Output offset from vcm (project row) | at most 30 mV | 18.1 | 17.5 | 24.2 | ff_cold, sample 5 | met |
 | IIP3, code 8 (model) | at least -10 dBm | +1.83 | | -1.73 | ss_hot | met |
 | Model against transistors, code-8 gain | at most 0.5 dB | 0.007 | | 0.010 | ff_hot | met |
@@ -76,6 +76,11 @@ within 0.01 dB on gain and 0.07 dB on the output balance at every corner. A two-
 transistors (`make iip3`, doc/iip3.md, before the balance revision) gives -3.0 dBm at tt and
 -4.4 dBm at ss_hot, 2.6 to 4.8 dB below the model and 5.6 dB above the row. The planted
 unit-replica fault fails the IIP3 row at -10.89 dBm, at ss_cold.
+
+The start-up row is taken with a 250 kohm bleed on the reference gate standing for leakage. Its
+schematic column was run before vbm joined the settling conditions. At code 0 only the two
+one-third trim cells close the output loops, so the outputs settle more slowly, and that case was
+not measured.
 
 Supply power at code 8 from the tran bench of the same run (the row binds at tt only):
 

@@ -87,11 +87,20 @@ schematics. Model means the Python model at the same corner.
 | Supply power, code 8 | at most 14 | 12.15 | 12.15 | 12.15 | mW | 12.15 at tt | extracted | met |
 | Output loop phase margin, codes 1 to 8 | at least 45 | 62.7 | 69.2 | 80.2 | deg | 62.7 at ff_cold | extracted | met |
 | Input loop least abs(1 + T), 10 MHz to 30 GHz | at least 0.5 | 1.010 | 1.011 | 1.014 |  | 1.010 at ff_cold | extracted | met |
-| Start-up after a 100 us supply ramp | at most 10 | 0.25 | 0.51 | 2.53 | us | 2.53 at ss_hot | extracted | met |
+| Start-up after a 100 us supply ramp, code 8 (reference current within 2%, both outputs within 30 mV and vbm within 10 mV of their final levels) | at most 10 | 0.25 | 0.51 | 2.53 | us | 2.53 at ss_hot | extracted | met |
 | Output offset from vcm, codes 1 to 8 (project row) | at most 30 | 1.4 | 7.6 | 24.2 | mV | 24.2 at ff_cold sample 5 | extracted | met |
 
 The row 'Output gain imbalance at 1.8 GHz, codes 1 to 8' is missed: 2.52 dB at ss_hot sample 3
 against a limit of at most 1 dB. It stands open in the sign-off.
+
+The IIP3 row is the model's, from each element's gm2 and gm3. A two-tone run on the transistors
+(`make iip3` at commit c6444e2, extracted, doc/iip3.md) gives -3.0 dBm at tt and -4.4 dBm at ss_hot,
+2.6 to 4.8 dB below the model. It was not run at the other corners, and not again since the balance
+revision changed lnta_bias.
+
+Start-up is taken with a 250 kohm bleed on the reference gate standing for leakage. At code 0 only
+the two one-third trim cells close the output loops, so the outputs settle more slowly, and that
+case was not measured.
 
 ## Gain control
 
